@@ -1,0 +1,1 @@
+"""Models and checks for the Pirel pH-to-digital converter."""

@@ -1,0 +1,89 @@
+"""Figures, failures and tables in ngspice output."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+
+FAILURE_MARKS = ("Error", "error:")
+FAILURE_MARKS_ANY_CASE = (
+    "simulation interrupted",
+    "timestep too small",
+    "doanalyses",
+    "no such vector",
+    "fatal",
+)
+
+
+def _number(text):
+    fields = text.split()
+    if not fields:
+        return None
+    try:
+        value = float(fields[0])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_figures(text):
+    """Every `name = number` line; a later line of the same name wins."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        value = _number(match.group(2))
+        if value is None:
+            raise SimulationError(
+                f"line {number}: figure {match.group(1)!r} has no number: {line.strip()!r}"
+            )
+        figures[match.group(1)] = value
+    return figures
+
+
+def check_log(text):
+    if not text.strip():
+        raise SimulationError("the simulation log is empty")
+
+    for number, line in enumerate(text.splitlines(), start=1):
+        lowered = line.lower()
+        if any(mark in line for mark in FAILURE_MARKS) or any(
+            mark in lowered for mark in FAILURE_MARKS_ANY_CASE
+        ):
+            raise SimulationError(f"line {number}: ngspice failed: {line.strip()!r}")
+
+    read_figures(text)
+
+
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file as an array of shape (rows, columns)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no table at {path}")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise SimulationError(
+                f"{path}:{number}: expected {columns} columns, found {len(fields)}"
+            )
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not numeric: {line.strip()!r}") from None
+
+    if not rows:
+        raise SimulationError(f"{path} holds no rows")
+    return np.array(rows)

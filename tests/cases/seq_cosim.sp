@@ -1,0 +1,79 @@
+Sequencer in d_cosim: temperature mode, 128 cycles, one bs in four
+* Run from the project root after `make rtl`; no PDK models are needed.
+
+.param vdd=1.2
+.param period={1/32768}
+
+* Stimuli with real edges and source impedance
+vclk clk_src 0 pulse(0 {vdd} {period/2} 50n 50n {period/2-50n} {period})
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 20u 0 20.1u {vdd})
+rrst rst_src rst_n 1k
+vstart start_src 0 pwl(0 0 40u 0 40.1u {vdd} 80u {vdd} 80.1u 0)
+rstart start_src start 1k
+vmode mode 0 {vdd}
+vlen1 len1 0 0
+vlen0 len0 0 0
+
+* bs changes at falling clk edges and is high one cycle in four
+vbs bs_src 0 pulse(0 {vdd} {period} 50n 50n {period-50n} {4*period})
+rbs bs_src bs 1k
+
+* Sequencer
+abridge_in [clk rst_n start mode len1 len0 bs]
++ [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+aseq [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d]
++ [int_rst_d ref_sel_d chop_d done_d busy_d
++  c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/pirel_seq_cosim.vvp"]
+
+abridge_out [int_rst_d ref_sel_d chop_d done_d busy_d
++  c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [int_rst ref_sel chop done busy c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd}
+
+.control
+set num_threads=1
+save clk int_rst ref_sel chop done busy c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+tran 1u 4.2m
+
+* Figures at the end of the run
+let last = length(time) - 1
+let count = 0
+let weight = 1
+foreach node c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12
+  let level = v($node)[last]
+  if level > 0.6
+    let count = count + weight
+  end
+  let weight = 2 * weight
+end
+echo "seq.count = $&count"
+let done_end = v(done)[last] / 1.2
+let busy_end = v(busy)[last] / 1.2
+let ref_sel_end = v(ref_sel)[last] / 1.2
+let chop_end = v(chop)[last] / 1.2
+echo "seq.done = $&done_end"
+echo "seq.busy = $&busy_end"
+echo "seq.ref_sel = $&ref_sel_end"
+echo "seq.chop = $&chop_end"
+
+* Event times
+meas tran t_int_rst_rise when v(int_rst)=0.6 rise=1
+meas tran t_int_rst_fall when v(int_rst)=0.6 fall=1
+meas tran t_chop when v(chop)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+let t_int_rst_rise_us = t_int_rst_rise * 1e6
+let t_int_rst_fall_us = t_int_rst_fall * 1e6
+let t_chop_us = t_chop * 1e6
+let t_done_us = t_done * 1e6
+echo "seq.t_int_rst_rise_us = $&t_int_rst_rise_us"
+echo "seq.t_int_rst_fall_us = $&t_int_rst_fall_us"
+echo "seq.t_chop_us = $&t_chop_us"
+echo "seq.t_done_us = $&t_done_us"
+quit
+.endc
+
+.end

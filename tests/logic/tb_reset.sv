@@ -1,0 +1,67 @@
+// Every sequencer output bit known during and after reset
+`timescale 1ns/1ps
+
+module tb_reset;
+
+    localparam real HALF_PERIOD = 500.0;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'bx;
+    logic        mode = 1'bx;
+    logic [1:0]  len = 2'bxx;
+    logic        bs = 1'bx;
+
+    logic        int_rst, ref_sel, chop, done, busy;
+    logic [12:0] count;
+
+    integer unknown_outputs = 0;
+    integer checks = 0;
+    integer seed = 7;
+
+    pirel_seq dut (
+        .clk, .rst_n, .start, .mode, .len, .bs,
+        .int_rst, .ref_sel, .chop, .done, .busy, .count
+    );
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    task automatic count_unknown;
+        logic [17:0] outputs;
+        outputs = {int_rst, ref_sel, chop, done, busy, count};
+        for (int bit_index = 0; bit_index < 18; bit_index++) begin
+            checks = checks + 1;
+            if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
+                unknown_outputs = unknown_outputs + 1;
+        end
+    endtask
+
+    initial begin
+        // Reset with unknown inputs
+        #(5 * HALF_PERIOD + 100.0);
+        count_unknown();
+
+        // Reset with random inputs
+        repeat (8) begin
+            @(negedge clk);
+            {start, mode, len, bs} = $random(seed);
+            count_unknown();
+        end
+
+        // Idle after release
+        @(negedge clk);
+        start = 1'b0;
+        #(HALF_PERIOD / 2);
+        rst_n = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            {mode, len, bs} = $random(seed);
+            count_unknown();
+        end
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("checks = %0d", checks);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+from pirel.logs import SimulationError, check_log, read_figures, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_reads_figures():
+    text = "No. of Data Rows : 20\npm_deg = 61.7\nseq.count = 32\ntdiff = 1e-05 targ= 2e-05\n"
+    assert read_figures(text) == {"pm_deg": 61.7, "seq.count": 32.0, "tdiff": 1e-05}
+
+
+def test_rejects_garbled_log():
+    text = (CASES / "garbled.log").read_text()
+    with pytest.raises(SimulationError, match="cm_pm_deg"):
+        check_log(text)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: no such function as xyz",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05",
+        "simulation interrupted",
+        "fatal error in model",
+        "Error: no such vector v(out)",
+    ],
+)
+def test_rejects_failed_run(line):
+    with pytest.raises(SimulationError):
+        check_log(f"Circuit: deck\n{line}\npm_deg = 60\n")
+
+
+def test_rejects_empty_log():
+    with pytest.raises(SimulationError, match="empty"):
+        check_log("  \n")
+
+
+def test_reads_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 0.0  1.0\n 1e-6  1.1\n\n 2e-6  1.2\n")
+    table = read_table(path, 2)
+    assert table.shape == (3, 2)
+    assert table[2, 1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text", ["0 1\n1 2 3\n", "0 1\n1 x\n", "\n"])
+def test_rejects_bad_table(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_table(path, 2)
+
+
+def test_rejects_missing_table(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "none.txt", 2)
