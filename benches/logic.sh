@@ -27,3 +27,4 @@ if [ "${checks#checks = }" -eq 0 ]; then
 fi
 
 echo "$failures"
+echo "$checks"
