@@ -30,6 +30,11 @@ XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg trim_dac
 IFE vdd fen 80n
 XMREF 0 refg fen fen sg13_lv_pmos w=8u l=2u ng=1
 
+* A shunt on every node keeps the first Newton step from a singular matrix.
+* Without it ngspice falls into dynamic gmin stepping, which can end on a false point at a single code
+* (4.5 mV off at code 208 of one slow sample). 1 TOhm moves no level by more than a microvolt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op
