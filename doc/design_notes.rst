@@ -23,12 +23,40 @@ Comparator decisions lost at 0.5 V common mode
 
 The comparator was first strobed only in the non-overlap gap after φ1. With the integrator outputs near 0.5 V the StrongARM latch could not resolve an input of tens of mV within that gap, the precharge cleared it, and the SR latch kept the old decision for several cycles. The strobe now runs from the end of early φ1 to the next rising clock edge, so the latch has the whole of φ2 to resolve.
 
-Solver stalls in the whole-circuit run
---------------------------------------
+Whole-circuit run stops in the solver
+-------------------------------------
 
-The first whole-circuit runs stopped with 'timestep too small' at clock edges, at the IBIAS node or with no cause recorded. Three things were changed in the convert bench. IBIAS is fed as a bench current source with 100 MΩ and 2 pF of pad beside it, as it is on the tester. The sequencer takes its clock as a digital oscillator, and the analog CLK pin is driven from it through a bridge with 10 ns edges, because an adc_bridge that samples an analog edge makes the Newton iterations toggle its output. The supplies ramp up at the start of the run, so the operating point is the trivial one at 0 V and the circuit powers up as it does on the bench.
+This failure is not fixed, and every conversion row stays open because of it. The transient of the whole circuit stops with 'timestep too small' at a clock edge, within the first 13 cycles of every run tried. With the Sparse solver the stop is reported at the IBIAS node or with no cause recorded. With KLU it is the convergence test of the centre npn13G2 (XQ0, the lone device on VBE1). The same stop was met in a run of the converter core alone (bias, clkgen, swlogic, sc_int, ota, comparator, with bench sources for the front-end and PTAT outputs), so it is not the PTAT core's alone.
+
+These changes were tried on one pH 7 run of the convert bench. Each moved the stop, and none removed it:
+
+- reltol 1e-4 and 1e-3, XSPICE's trtol at 1, 3 and 7, maximum steps of 0.5 µs and 2 µs, itl4 up to 200, gear of order 1 and 2, and trapezoidal integration;
+- abstol up to 1e-9, chgtol, vntol, gmin 1e-10 and 1e-11, and node shunts (rshunt) of 1e14, 1e12, 1e11 and 1e10;
+- the sequencer's clock taken from a digital oscillator instead of an adc_bridge on the analog CLK, and a run with no XSPICE device at all;
+- IBIAS fed with 100 MΩ and 2 pF of pad beside the bench's current source, and the supplies ramped from 0 V;
+- an ideal resistor, then a long PMOS in triode, in place of the PTAT core's rhigh cascode bias, and 2 pF reservoirs on VBE1 and VBE24.
+
+The rhigh model's thermal node and the PSP noise node leave the matrix nearly singular (ngspice reports 'singular matrix' at such nodes in the operating point), which fits the stops moving with the solver and the shunt. A 10 GΩ shunt let a 300 µs run of the converter core with the PTAT core pass, but not the whole circuit. The next step is to find the element whose Newton iterations do not settle at these edges, in a run of the converter core with its blocks added one at a time.
+
+Several of these changes were kept because each is right on its own. IBIAS has its pad capacitance. The clock is driven from a digital oscillator through a bridge with 10 ns edges, because an adc_bridge on an analog edge can toggle within one Newton solve. The supplies ramp up, so the first point is the trivial one. The PTAT core uses a self-biased cascode and has its reservoirs (see the next note).
+
+PTAT core cascode bias and reservoirs
+-------------------------------------
+
+The first PTAT core set its cascode gates 0.2 V below the mirror gates with 8 MΩ of rhigh. A long PMOS in triode could replace it only with a drop that ran from 0.1 V (fast) to 0.7 V (slow), which starved the cascodes at the slow corner. The core now uses a self-biased cascode: every gate sits on IB, and the cascodes are 32 times stronger than the 2u/8u units, so each unit keeps 84 to 97 mV of VSD at every corner. This moved the sink ratio, so the sink's feed was lengthened from 29 µm to 30 µm, which centres the ΔVBE error at −0.43 % (0 °C) and +0.43 % (50 °C) at tt. The integrator's C_bg also pulled VBE1 down by a quarter of a volt at the start of φ2, which nearly turned the centre HBT off, so each output now has a 2 pF reservoir, which keeps the step under 7 mV.
 
 Failed operating point not caught by the PTAT bench
 ---------------------------------------------------
 
 After an operating point fails, ngspice still creates a new, empty plot, so a check of the current plot's name did not see the failure and the bench printed empty figures. The bench now treats a missing node voltage after the op as a failed operating point and prints no figure.
+
+DAC bench settled on a false point at the slow corner
+-----------------------------------------------------
+
+Three slow-corner mismatch samples of the DAC bench read a DNL of up to 9.6 LSB at a single code. Every operating point of that bench started from a singular matrix around the rhigh ladder nodes, so ngspice fell back on gmin stepping, which in those samples ended on a false point with one unit's internal node stuck (29 nA in, 19 nA out, REFG 4.5 mV low at code 208). A 1 TΩ shunt on every node removes the singular start. The levels then match source-stepped solutions within 1 nV, and the worst DNL over 30 samples is 0.70 LSB at every corner.
+
+Trim search reaches its points only by stepping
+-----------------------------------------------
+
+With the bias block's divider beside the DAC, ngspice reaches nearly every operating point of the trim circuit by gmin stepping, which can end on a false point. The trim bench cannot use a shunt or source stepping as its only method, because either puts about 1 pA on EG and moves it by 34 µV through the sensor's 100 MΩ. It therefore solves the codes that set its result a second time with a 100 TΩ shunt and requires agreement within 5 µV, and a third time by source stepping where they differ. No disagreement came up in 90 runs.
+

@@ -2,35 +2,31 @@
 .subckt ptat_core VDD VSS IB CHOP VBE1 VBE24
 
 * reference branch, 25 nA from the bias sink
-* Units are 2u/8u, deep in weak inversion and long for matching. The 8 MOhm between the mirror and
-* cascode gates holds every mirror device at about 0.2 V of VSD, so the cascodes still have room above
-* VBE1 at 1.14 V and 0 degC. A stacked diode would spend a whole VSG there.
-XMR XR PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMRC PG IB XR VDD sg13_lv_pmos w=2u l=4u ng=1
-XRC1 PG RC1 VSS rhigh w=0.5u l=675u
-XRC2 RC1 RC2 VSS rhigh w=0.5u l=675u
-XRC3 RC2 RC3 VSS rhigh w=0.5u l=675u
-XRC4 RC3 IB VSS rhigh w=0.5u l=675u
+* Units are 2u/8u, deep in weak inversion and long for matching. Every gate sits on IB, and the cascodes are
+* 32 times stronger than the units, so their smaller VSG leaves each unit about 0.1 V of VSD. This keeps the
+* cascodes' room above VBE1 at 1.14 V and 0 degC without a second bias branch.
+XMR XR IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMRC IB IB XR VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * source A, four units of the reference
-XMA1 XA PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMA2 XA PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMA3 XA PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMA4 XA PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMAC1 SA IB XA VDD sg13_lv_pmos w=2u l=4u ng=1
-XMAC2 SA IB XA VDD sg13_lv_pmos w=2u l=4u ng=1
-XMAC3 SA IB XA VDD sg13_lv_pmos w=2u l=4u ng=1
-XMAC4 SA IB XA VDD sg13_lv_pmos w=2u l=4u ng=1
+XMA1 XA IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMA2 XA IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMA3 XA IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMA4 XA IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMAC1 SA IB XA VDD sg13_lv_pmos w=8u l=1u ng=1
+XMAC2 SA IB XA VDD sg13_lv_pmos w=8u l=1u ng=1
+XMAC3 SA IB XA VDD sg13_lv_pmos w=8u l=1u ng=1
+XMAC4 SA IB XA VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * source B, four units of the reference
-XMB1 XB PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMB2 XB PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMB3 XB PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMB4 XB PG VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMBC1 SB IB XB VDD sg13_lv_pmos w=2u l=4u ng=1
-XMBC2 SB IB XB VDD sg13_lv_pmos w=2u l=4u ng=1
-XMBC3 SB IB XB VDD sg13_lv_pmos w=2u l=4u ng=1
-XMBC4 SB IB XB VDD sg13_lv_pmos w=2u l=4u ng=1
+XMB1 XB IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMB2 XB IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMB3 XB IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMB4 XB IB VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMBC1 SB IB XB VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBC2 SB IB XB VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBC3 SB IB XB VDD sg13_lv_pmos w=8u l=1u ng=1
+XMBC4 SB IB XB VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * chopper complement, minimum static logic
 XMIP CHOPB CHOP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
@@ -43,10 +39,10 @@ XSA24 VBE24 CHOPB SA VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XSB1 VBE1 CHOPB SB VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
 * centre sink feed, 7 nA
-* The ratio to the reference is set by length at equal width (8u against 29u), because narrow units
+* The ratio to the reference is set by length at equal width (8u against 30u), because narrow units
 * drift by tens of percent between the process corners.
-XMF XF PG VDD VDD sg13_lv_pmos w=2u l=29u ng=1
-XMFC ND IB XF VDD sg13_lv_pmos w=2u l=14.5u ng=1
+XMF XF IB VDD VDD sg13_lv_pmos w=2u l=30u ng=1
+XMFC ND IB XF VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * centre sink, 1u/16u mirror under a stacked-diode cascode
 * The sink takes 7 % of the source on VBE1 in both chopper states, so the centre device runs at 0.93 of the
@@ -56,6 +52,13 @@ XMNC ND ND NS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMNM NS NS VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 XMSC VBE1 ND NK VSS sg13_lv_nmos w=1u l=4u ng=1
 XMSM NK NS VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+
+* reservoirs, 2 pF a side
+* The integrator's C_bg takes its charge from these nodes at the start of each phase. Without a reservoir
+* the centre node falls by a quarter of a volt and its HBT nearly turns off. With 2 pF the step is under
+* 7 mV and settles in about 0.7 us.
+XCR1 VBE1 VSS cap_cmim w=36.5u l=36.5u
+XCR24 VBE24 VSS cap_cmim w=36.5u l=36.5u
 
 * centre device, minimum npn13G2
 * Self-heating is under 1 mK at 100 nA, and the thermal node stalls the solver, so selft is off.

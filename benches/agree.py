@@ -1,0 +1,69 @@
+"""Transistor half of the agreement bench: the convert deck at pH 4 through the sign-off's netlists."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pirel.logs import SimulationError, check_log, read_figures  # noqa: E402
+
+PH = 4
+MODE = 0
+
+
+def environment_value(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def deck_text():
+    body = (ROOT / "benches" / "convert.sp").read_text()
+    title, _, rest = body.partition("\n")
+    rest = rest.replace("$ROOT", str(ROOT))
+
+    # the sign-off's own values come last, as it does for a deck bench
+    return "\n".join(
+        [
+            title,
+            f'.include "{environment_value("SIGNOFF_HEADER")}"',
+            f'.include "{environment_value("SIGNOFF_NETLIST")}"',
+            re.sub(r"(?m)^\.end\s*$", "", rest),
+            f".param ph={PH} mode={MODE}",
+            ".end",
+            "",
+        ]
+    )
+
+
+def main():
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    deck = folder / "agree.sp"
+    deck.write_text(deck_text())
+
+    log = folder / "agree.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}, see {log}")
+    check_log(text)
+
+    figures = read_figures(text)
+    for name in ("code_err", "count", "vin_mv"):
+        if name not in figures:
+            raise SimulationError(f"the convert deck printed no {name}, see {log}")
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"agree: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,141 @@
+Pirel whole-circuit conversion, sequencer in d_cosim
+.param ph=7 mode=0
+.param tclk={1/32768}
+.param ncyc=128
+.param tconv={(3+8*mode)*tclk}
+
+.include $ROOT/ip/pirel_analog.spice
+.include $ROOT/benches/sensor.spice
+
+* supply and bench references
+BTEMP TEMP_C 0 V=temper
+BMODE MODE_PAR 0 V={mode}
+BPH PH_PAR 0 V={ph}
+* The supplies ramp up in 10 us, so the run starts from a trivial operating point.
+VDD VDD 0 PWL(0 0 10u {vdd})
+VBENCH VB 0 PWL(0 0 10u {vdd})
+IBIAS VB IBIAS PWL(0 0 10u 100n)
+RIBIAS VB IBIAS 100meg
+CIBIAS IBIAS 0 2p
+VVRL VRL_SRC 0 PWL(0 0 10u 0.14)
+RVRL VRL_SRC VRL 1k
+VVRH VRH_SRC 0 PWL(0 0 10u 0.26)
+RVRH VRH_SRC VRH 1k
+
+* sensor at the nominal part
+XSENSOR EG 0 sensor ph={ph} ph0=7 vos=0
+
+* clock, rising at whole cycles, 10 ns edges through 1 kOhm
+* The sequencer takes the digital clock itself. An analog clock edge sampled by an adc_bridge stalls the
+* solver with 'timestep too small'.
+VCTL CLK_CTL 0 0
+AOSC CLK_CTL clk_d oscillator
+.model oscillator d_osc cntl_array=[-1 1] freq_array=[32768 32768] duty_cycle=0.5 init_phase=180
+ACLK [clk_d] [CLK_SRC] clock_out
+.model clock_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+RCLK CLK_SRC CLK 1k
+
+* trim code 128
+VT7 T7_SRC 0 PWL(0 0 10u {vdd})
+RT7 T7_SRC TRIM7 1k
+VT0 T0_SRC 0 0
+RT6 T0_SRC TRIM6 1k
+RT5 T0_SRC TRIM5 1k
+RT4 T0_SRC TRIM4 1k
+RT3 T0_SRC TRIM3 1k
+RT2 T0_SRC TRIM2 1k
+RT1 T0_SRC TRIM1 1k
+RT0 T0_SRC TRIM0 1k
+
+* sequencer inputs change on falling clock edges
+* Reset is released after one and a half cycles, and START is high for one cycle around the edge that
+* opens cycle 0.
+VRSTN RST_N 0 PWL(0 0 {1.5*tclk} 0 {1.5*tclk+10n} {vdd})
+VSTART START 0 PWL(0 0 {tconv-tclk/2} 0 {tconv-tclk/2+10n} {vdd} {tconv+tclk/2} {vdd} {tconv+tclk/2+10n} 0)
+VMODE MODE 0 PWL(0 0 {tconv-tclk/2} 0 {tconv-tclk/2+10n} {mode*vdd})
+VLEN1 LEN1 0 0
+VLEN0 LEN0 0 0
+
+* sequencer
+ABRIDGE_IN [RST_N START MODE LEN1 LEN0 BS] [rst_n_d start_d mode_d len1_d len0_d bs_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+ASEQ [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d]
++ [int_rst_d ref_sel_d chop_d done_d busy_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pirel_seq_cosim.vvp"]
+ABRIDGE_OUT [int_rst_d ref_sel_d chop_d done_d busy_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [INT_RST_SEQ REF_SEL_SEQ CHOP_SEQ DONE BUSY C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+
+* the sequencer's outputs reach the macro's pins through its output drive
+RINTRST INT_RST_SEQ INT_RST 1k
+RREFSEL REF_SEL_SEQ REF_SEL 1k
+RCHOP CHOP_SEQ CHOP 1k
+
+XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ INT_RST REF_SEL CHOP BS pirel_analog
+
+* A relative tolerance of 1e-3 halves the run time against the project's 1e-4. The 1 TOhm shunt gives the
+* nearly floating PSP noise and rhigh thermal nodes a path, and moves EG by 0.01 % through the sensor's
+* 100 MOhm. The run still stops with 'timestep too small' at a clock edge early in the conversion.
+.options reltol=1e-3 rshunt=1e12
+.control
+set num_threads=1
+* XSPICE drops trtol to 1 when A devices are present, which doubles the run time for no accuracy that
+* the counts need.
+set xtrtol=7
+save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
++ v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
+tran 0.2u 4.3m 0 2u
+let tclk = 1/32768
+let vsup = v(VDD)[0]
+let mode = v(MODE_PAR)[0]
+let ph = v(PH_PAR)[0]
+let tc = (3 + 8*mode)*tclk
+let te = tc + 129.5*tclk
+let tdone = -1
+let half = vsup/2
+meas tran tdone when v(DONE)=$&half rise=1
+let tm = tc + 129*tclk
+meas tran iavg avg i(VDD) from=$&tc to=$&tm
+let vin_t = v(XDUT.FE_P)-v(XDUT.FE_N)
+let dvbe_t = v(XDUT.VBE1)-v(XDUT.VBE24)
+meas tran vinavg avg vin_t from=$&tc to=$&tm
+meas tran dvbeavg avg dvbe_t from=$&tc to=$&tm
+meas tran b12 find v(C12) at=$&te
+meas tran b11 find v(C11) at=$&te
+meas tran b10 find v(C10) at=$&te
+meas tran b9 find v(C9) at=$&te
+meas tran b8 find v(C8) at=$&te
+meas tran b7 find v(C7) at=$&te
+meas tran b6 find v(C6) at=$&te
+meas tran b5 find v(C5) at=$&te
+meas tran b4 find v(C4) at=$&te
+meas tran b3 find v(C3) at=$&te
+meas tran b2 find v(C2) at=$&te
+meas tran b1 find v(C1) at=$&te
+meas tran b0 find v(C0) at=$&te
+let count = 4096*(b12 gt half)+2048*(b11 gt half)+1024*(b10 gt half)+512*(b9 gt half)+256*(b8 gt half)+128*(b7 gt half)+64*(b6 gt half)+32*(b5 gt half)+16*(b4 gt half)+8*(b3 gt half)+4*(b2 gt half)+2*(b1 gt half)+(b0 gt half)
+meas tran tdeg find v(TEMP_C) at=$&te
+let tempk = tdeg + 273.15
+let dvbe_ideal = 86.17343e-6*tempk*ln(24)
+let vsensor = 55e-3/298.15*tempk*(ph-7)
+let ideal_ph = 128*(1+vsensor/(4*dvbe_ideal))/2
+let ideal_t = 128*dvbe_ideal/0.12
+let ideal = ideal_ph*(1-mode) + ideal_t*mode
+let code_err = count - ideal
+let mu = (2*count/128 - 1)*(1-mode) + count/128*mode
+let idd = -iavg*1e6
+let vin = vinavg*1e3
+let dvbe = dvbeavg*1e3
+if tdone > 0
+  echo "code_err = $&code_err"
+  echo "idd_ua = $&idd"
+  echo "vin_mv = $&vin"
+  echo "dvbe_mv = $&dvbe"
+  echo "count = $&count"
+  echo "mu = $&mu"
+else
+  echo "convert: DONE never rose"
+end
+.endc
+.end
