@@ -74,10 +74,11 @@ RCHOP CHOP_SEQ CHOP 1k
 XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + INT_RST REF_SEL CHOP BS pirel_analog
 
-* A relative tolerance of 1e-3 halves the run time against the project's 1e-4. The 1 TOhm shunt gives the
-* nearly floating PSP noise and rhigh thermal nodes a path, and moves EG by 0.01 % through the sensor's
-* 100 MOhm. The run still stops with 'timestep too small' at a clock edge early in the conversion.
-.options reltol=1e-3 rshunt=1e12
+* A relative tolerance of 1e-3 halves the run time against the project's 1e-4. The charge tolerance is
+* scaled to the circuit's femtocoulomb charges. The 1 TOhm shunt gives the nearly floating PSP noise and
+* rhigh thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm. The run still stops
+* with 'timestep too small' at a clock edge early in the conversion.
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present, which doubles the run time for no accuracy that

@@ -34,7 +34,11 @@ These changes were tried on one pH 7 run of the convert bench. Each moved the st
 - abstol up to 1e-9, chgtol, vntol, gmin 1e-10 and 1e-11, and node shunts (rshunt) of 1e14, 1e12, 1e11 and 1e10;
 - the sequencer's clock taken from a digital oscillator instead of an adc_bridge on the analog CLK, and a run with no XSPICE device at all;
 - IBIAS fed with 100 MΩ and 2 pF of pad beside the bench's current source, and the supplies ramped from 0 V;
-- an ideal resistor, then a long PMOS in triode, in place of the PTAT core's rhigh cascode bias, and 2 pF reservoirs on VBE1 and VBE24.
+- an ideal resistor, then a long PMOS in triode, in place of the PTAT core's rhigh cascode bias, and 2 pF reservoirs on VBE1 and VBE24;
+- a charge tolerance of 1e-16 C, self-heating switched on in the HBTs, the cap_cmim's 55 mΩ series resistor left out, and `resume` after the stop with a tighter tolerance;
+- in turn, a behavioural stand-in for the comparator, the front end, the DAC, the PTAT core and the OTA (for diagnosis only), each of which still stopped.
+
+A run of the clock generator, the switch logic and the comparator alone, with bench sources for everything else, also stopped, at node CK of the clock generator after 40 cycles at reltol 1e-3. It ran through 131 cycles with reltol 1e-4 (394 s) or with a charge tolerance of 1e-16 C (329 s), which puts the cause in the time-step control at the clock edges rather than in one block.
 
 The rhigh model's thermal node and the PSP noise node leave the matrix nearly singular (ngspice reports 'singular matrix' at such nodes in the operating point), which fits the stops moving with the solver and the shunt. A 10 GΩ shunt let a 300 µs run of the converter core with the PTAT core pass, but not the whole circuit. The next step is to find the element whose Newton iterations do not settle at these edges, in a run of the converter core with its blocks added one at a time.
 
