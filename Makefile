@@ -12,3 +12,10 @@ build/rtl/pirel_seq_cosim.vvp: $(RTL_SOURCES)
 
 test: rtl
 	python3 -m pytest -q tests
+
+.PHONY: convert
+
+# pH 7 on transistors at the typical corner, then its count and mu'
+convert: rtl
+	signoff sim signoff/pirel.toml convert --corner tt --samples 0 --at ph=7 --at mode=0
+	grep -h "^count\|^mu\|^code_err" build/signoff/pirel.sim.convert/spec/convert/*/run.log

@@ -64,3 +64,18 @@ Trim search reaches its points only by stepping
 
 With the bias block's divider beside the DAC, ngspice reaches nearly every operating point of the trim circuit by gmin stepping, which can end on a false point. The trim bench cannot use a shunt or source stepping as its only method, because either puts about 1 pA on EG and moves it by 34 µV through the sensor's 100 MΩ. It therefore solves the codes that set its result a second time with a 100 TΩ shunt and requires agreement within 5 µV, and a third time by source stepping where they differ. No disagreement came up in 90 runs.
 
+OTA gain stuck at 57 dB
+-----------------------
+
+The first folded cascode reached only 57 dB. The kit's NMOS in weak inversion has a poor output resistance (g_ds/I_d of about 0.9 V⁻¹ for the folding sink at 0.12 V of VDS), which held the NMOS side of the output near 220 MΩ. A second NMOS cascode was added, biased from a wider diode stacked on the first at no extra current, and the cascodes were lengthened to 2 µm. The lowest gain over the switch configurations is now 81 dB at tt and 73 dB at the fast corner.
+
+Loop-gain bench without an operating point
+------------------------------------------
+
+With several copies of the integrator loop in one deck, or with shorted capacitor-plate pairs left floating, Newton produced NaN in the operating point. The ota bench now holds one copy of the loop and changes its switch states with `alter` between AC runs, and it ties each floating plate pair through 1 GΩ to the level that it last sampled.
+
+Common-mode margin read 10° low
+-------------------------------
+
+Driving the CMFB node directly gave about 10° too little margin, because the sense capacitors feed the drive forward to the outputs, which acts as a right-half-plane zero. The bench now takes the common-mode loop from three AC runs (the node driven, the node driven with the OTA's outputs held, and a current injected into those outputs), which separates the loop from the feed-forward path.
+

@@ -16,27 +16,27 @@ The plan was reviewed against the specification before any design work. Each fin
      - The temperature-mode reference added to the input instead of subtracting, so the output ran to a rail and M = N at every temperature.
      - blocks the specification
      - Signs are stated as the change of VOUT_P − VOUT_N, and with BS = 1 the reference pulls against the input in both modes.
-     - conversion_temperature row. Not built yet, open in signoff/pending.
+     - conversion_temperature row of the convert bench (built). The whole-circuit run stops in the solver before a count exists, so the row is open in signoff/pending.
    * - R2
      - Temperature mode and the change from pH mode never ran on transistors, so a swapped BS polarity on C_ext would pass.
      - verification gap
      - The temperature run idles in pH mode and then converts temperature. The sequencer changes REF_SEL only at the edge that opens cycle 0, which the logic bench checks.
-     - logic bench (built, met) and conversion_temperature row (not built yet).
+     - logic bench (built, met) and the conversion_temperature row, whose deck idles 8 cycles in pH mode first (built, open: the whole-circuit run stops in the solver).
    * - R3
      - A DAC search on 128-cycle conversions stops up to 2.9 mV from null, because such a conversion reads M = 64 for any input within ±2.5 mV.
      - the procedure misses the specification
      - Decisions on 1024-cycle conversions and a final choice among the code and its neighbours on 4096-cycle ones.
-     - tests/test_trim.py (built, passes: a part with its null at code 137.3 is found at 137, where a 128-cycle search stops at 132), and the trim_residual row (not built yet).
+     - tests/test_trim.py (built, passes: a part with its null at code 137.3 is found at 137, where a 128-cycle search stops at 132), and the trim_residual row over 30 seeds at 3 corners (built, met).
    * - R4
      - At equal currents npn13G2's NF(T) makes ΔVBE read 1.4 % to 2.2 % high, so the ΔVBE row failed the sound core and passed a 23-device array.
      - blocks a row, verification gap
-     - An unchopped 5.4 nA sink on the centre node sets its current to 0.946 of the array's.
-     - dvbe row and the 23-device fault. Not built yet, open in signoff/pending.
+     - An unchopped sink on the centre node. The plan's 5.4 nA left out the model's reverse Early term, so the built core sinks about 7 nA and runs the centre device at 0.93 of the array's current.
+     - dvbe row at 3 corners and 0 and 50 °C (built, met, schematic) and the 23-device fault ptat_23_devices (built, caught at 0 °C, where it reads −1.8 %. At 50 °C it reads −0.95 % to −0.98 %, inside the row).
    * - R5
      - Stability was shown only in φ2. In φ1 hold and in reset the feedback factor rises and the margin fell to 24° to 31°.
      - verification gap, costs margin
      - The ota bench breaks the loop in φ2 of both modes, in φ1 hold and in reset.
-     - ota_stability and cmfb_stability rows. Not built yet, open in signoff/pending.
+     - ota_stability and cmfb_stability rows at every corner (built, met).
    * - R6
      - An OTA cascode slip could not fail a model row, because the fits absorb finite gain.
      - verification gap
@@ -51,9 +51,9 @@ The plan was reviewed against the specification before any design work. Each fin
      - No transistor run had an offset, so a stuck OTA chopper gave the same counts as a working one.
      - verification gap
      - A short fixed-seed mismatch run of the whole circuit, and a sequencer fault that never chops.
-     - Fault seq_no_chop on the logic bench (built, caught), and the conversion_mismatch row (not built yet).
+     - Fault seq_no_chop on the logic bench (built, caught), and the conversion_mismatch row on 3 seeds (built, open: the whole-circuit run stops in the solver).
    * - R9
      - The integrator's input common mode left a PMOS pair 0.12 V for its tail at 1.14 V.
      - costs margin
      - One VCM of about 0.5 V is both the input common mode and the CMFB target, and every plate is on a driven node in each phase.
-     - ota bench, startup row and every convert run. Not built yet, open in signoff/pending.
+     - ota bench over input common modes of 0.40 to 0.65 V and the startup row (built, met), and every convert run (built, open: the whole-circuit run stops in the solver).
