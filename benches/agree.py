@@ -13,6 +13,7 @@ from pirel.logs import SimulationError, check_log, read_figures  # noqa: E402
 
 PH = 4
 MODE = 0
+TIME_LIMIT = 1500
 
 
 def environment_value(name):
@@ -33,7 +34,8 @@ def deck_text():
             title,
             f'.include "{environment_value("SIGNOFF_HEADER")}"',
             f'.include "{environment_value("SIGNOFF_NETLIST")}"',
-            re.sub(r"(?m)^\.end\s*$", "", rest),
+            # ngspice waits on the cosimulator after the control block unless told to quit
+            re.sub(r"(?m)^\.endc\s*$", "quit\n.endc", re.sub(r"(?m)^\.end\s*$", "", rest)),
             f".param ph={PH} mode={MODE}",
             ".end",
             "",
@@ -48,7 +50,12 @@ def main():
 
     log = folder / "agree.log"
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=TIME_LIMIT
+            )
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice ran past {TIME_LIMIT} s, see {log}") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode}, see {log}")

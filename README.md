@@ -14,13 +14,31 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-The sequencer, its d_cosim wrapper and the Python measurement code are built and tested. The analog blocks are not yet on transistors, so no conversion has run and every transistor row of the specification stands open in signoff/pending with its reason.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice. The blocks meet their own rows, but the whole circuit does not convert yet: its transient stops in ngspice with 'timestep too small' at a clock edge within the first 13 cycles (Design notes, section 'Whole-circuit run stops in the solver'). So the conversion rows and the supply current stand open in signoff/pending, with no figure.
 
-| figure | value | run | view |
-|---|---|---|---|
-| logic bench failures | 0 of 124590 checks | `signoff run signoff/pirel.toml`, bench logic | RTL in Icarus |
-| unknown outputs after reset | 0 of 234 checks | `signoff run signoff/pirel.toml`, bench reset | RTL in Icarus |
-| sequencer that never chops | caught (10419 failures) | fault seq_no_chop of the same run | RTL in Icarus |
+Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads. Nothing is drawn or extracted yet.
+
+| row | limit | worst figure | over | view |
+|---|---|---|---|---|
+| trim residual at the converter input | ±1 mV | 0.343 mV (−0.149 to 0.343) | 30 seeded parts at tt, slow and fast | schematic |
+| DAC DNL | ±0.8 LSB | 0.699 and −0.614 LSB | 30 mismatch samples at 3 corners | schematic |
+| DAC smallest step | ≥ 0 LSB | 0.386 LSB | same | schematic |
+| DAC LSB | 0.46 to 0.48 mV | 0.46835 to 0.46855 mV | same | schematic |
+| DAC reference current | ≤ 0.5 µA | 0.293 µA (fast) | same | schematic |
+| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.442 % to +0.442 % | 3 corners at 0 and 50 °C | schematic (the row asks for extracted) |
+| OTA phase margin | ≥ 60° | 88.5° (slow) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
+| CMFB phase margin | ≥ 45° | 88.9° (fast) | same | schematic |
+| OTA open-loop gain (project row) | ≥ 70 dB | 73.0 dB (fast, reset φ2) | same | schematic |
+| output common mode 8 cycles after a VDD ramp | ±50 mV | 16.4 mV (fast) | 3 corners | schematic |
+| logic bench failures | 0 | 0 of 124590 checks | RTL | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 of 234 checks | RTL | RTL in Icarus |
+| 128-cycle conversions, supply current | ±3 counts, ≤ 5 µA | none, the run stops in the solver | | schematic |
+
+The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), and a PTAT array of 23 devices fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %). At 50 °C that fault reads −0.93 % to −0.98 %, just inside the row.
+
+The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
+
+The CPU time of one conversion is not measured, because no whole-circuit run reaches its end.
 
 ## Sequencer
 
@@ -50,7 +68,13 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 
-The main job, a pH 7 conversion on transistors at the typical corner, is not available yet because the analog blocks are not built.
+The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
+
+```
+make convert
+```
+
+It stops today with the solver failure described above, and make reports that no count was printed. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
