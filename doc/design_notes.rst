@@ -36,7 +36,9 @@ These changes were tried on one pH 7 run of the convert bench. Each moved the st
 - IBIAS fed with 100 MΩ and 2 pF of pad beside the bench's current source, and the supplies ramped from 0 V;
 - an ideal resistor, then a long PMOS in triode, in place of the PTAT core's rhigh cascode bias, and 2 pF reservoirs on VBE1 and VBE24;
 - a charge tolerance of 1e-16 C, self-heating switched on in the HBTs, the cap_cmim's 55 mΩ series resistor left out, and `resume` after the stop with a tighter tolerance;
-- in turn, a behavioural stand-in for the comparator, the front end, the DAC, the PTAT core and the OTA (for diagnosis only), each of which still stopped.
+- in turn, a behavioural stand-in for the comparator, the front end, the DAC, the PTAT core and the OTA (for diagnosis only), each of which still stopped;
+- the tightest setting together (reltol 1e-4, trtol 1, a charge tolerance of 1e-16 C) with either solver, which stopped between 150 and 370 µs;
+- for diagnosis only, every rhigh replaced by an ideal resistor, and a copy of the npn13G2 card with its series resistances set to zero. Both still stopped at the centre HBT.
 
 A run of the clock generator, the switch logic and the comparator alone, with bench sources for everything else, also stopped, at node CK of the clock generator after 40 cycles at reltol 1e-3. It ran through 131 cycles with reltol 1e-4 (394 s) or with a charge tolerance of 1e-16 C (329 s), which puts the cause in the time-step control at the clock edges rather than in one block.
 
