@@ -28,7 +28,7 @@ def deck_text():
     title, _, rest = body.partition("\n")
     rest = rest.replace("$ROOT", str(ROOT))
 
-    # the sign-off's own values come last, as it does for a deck bench
+    # the sign-off's models and netlists first, and the agreement bench's pH last so that it wins
     return "\n".join(
         [
             title,

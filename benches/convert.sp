@@ -1,7 +1,6 @@
 Pirel whole-circuit conversion, sequencer in d_cosim
 .param ph=7 mode=0
 .param tclk={1/32768}
-.param ncyc=128
 .param tconv={(3+8*mode)*tclk}
 
 .include $ROOT/ip/pirel_analog.spice
@@ -81,14 +80,14 @@ XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12
 .control
 set num_threads=1
-* XSPICE drops trtol to 1 when A devices are present, which doubles the run time for no accuracy that
-* the counts need.
+* XSPICE drops trtol to 1 when A devices are present. This restores ngspice's own default of 7.
 set xtrtol=7
 save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
 + v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
 tran 0.2u 4.3m 0 2u
 let tclk = 1/32768
-let vsup = v(VDD)[0]
+* the supply ramps from 0 V, so take its settled value
+let vsup = vecmax(v(VDD))
 let mode = v(MODE_PAR)[0]
 let ph = v(PH_PAR)[0]
 let tc = (3 + 8*mode)*tclk
