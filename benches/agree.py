@@ -9,11 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pirel.logs import SimulationError, check_log, read_figures  # noqa: E402
+from pirel.logs import SimulationError, check_run, read_figures  # noqa: E402
 
 PH = 4
 MODE = 0
-TIME_LIMIT = 1500
 
 
 def environment_value(name):
@@ -50,16 +49,12 @@ def main():
 
     log = folder / "agree.log"
     with open(log, "w") as output:
-        try:
-            done = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=TIME_LIMIT
-            )
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past {TIME_LIMIT} s, see {log}") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}, see {log}")
-    check_log(text)
+    try:
+        check_run(text, done.returncode)
+    except SimulationError as error:
+        raise SimulationError(f"{error}, see {log}") from None
 
     figures = read_figures(text)
     for name in ("code_err", "count", "vin_mv"):

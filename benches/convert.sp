@@ -10,32 +10,39 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 BTEMP TEMP_C 0 V=temper
 BMODE MODE_PAR 0 V={mode}
 BPH PH_PAR 0 V={ph}
-* The supplies ramp up in 10 us, so the run starts from a trivial operating point.
-VDD VDD 0 PWL(0 0 10u {vdd})
-VBENCH VB 0 PWL(0 0 10u {vdd})
-IBIAS VB IBIAS PWL(0 0 10u 100n)
+* Every source ramps up with the supply over 10 us, drawn as 0.5 us segments so that the solver takes
+* short steps while the logic passes through its low-supply states.
+VDD VDD 0 PWL(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd} 3u {0.3*vdd}
++ 3.5u {0.35*vdd} 4u {0.4*vdd} 4.5u {0.45*vdd} 5u {0.5*vdd} 5.5u {0.55*vdd} 6u {0.6*vdd} 6.5u {0.65*vdd}
++ 7u {0.7*vdd} 7.5u {0.75*vdd} 8u {0.8*vdd} 8.5u {0.85*vdd} 9u {0.9*vdd} 9.5u {0.95*vdd} 10u {vdd})
+BBENCH VB 0 V=v(VDD)
+BIBIAS VB IBIAS I=100n*v(VDD)/{vdd}
 RIBIAS VB IBIAS 100meg
 CIBIAS IBIAS 0 2p
-VVRL VRL_SRC 0 PWL(0 0 10u 0.14)
+BVRL VRL_SRC 0 V=0.14*v(VDD)/{vdd}
 RVRL VRL_SRC VRL 1k
-VVRH VRH_SRC 0 PWL(0 0 10u 0.26)
+BVRH VRH_SRC 0 V=0.26*v(VDD)/{vdd}
 RVRH VRH_SRC VRH 1k
 
 * sensor at the nominal part
 XSENSOR EG 0 sensor ph={ph} ph0=7 vos=0
 
-* clock, rising at whole cycles, 10 ns edges through 1 kOhm
-* The sequencer takes the digital clock itself. An analog clock edge sampled by an adc_bridge stalls the
-* solver with 'timestep too small'.
+* clock, rising at whole cycles from the first one, 10 ns edges through 1 kOhm
+* Each edge is drawn as ten 1 ns segments, so every segment is a breakpoint and the solver crosses the edge in
+* steps well under a nanosecond. The clock stays low until the supply has settled.
+VCLK CLK_SRC 0 PWL(0 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0.5*vdd} 6n {0.6*vdd}
++ 7n {0.7*vdd} 8n {0.8*vdd} 9n {0.9*vdd} 10n {vdd} {tclk/2} {vdd} {tclk/2+1n} {0.9*vdd} {tclk/2+2n} {0.8*vdd}
++ {tclk/2+3n} {0.7*vdd} {tclk/2+4n} {0.6*vdd} {tclk/2+5n} {0.5*vdd} {tclk/2+6n} {0.4*vdd} {tclk/2+7n} {0.3*vdd}
++ {tclk/2+8n} {0.2*vdd} {tclk/2+9n} {0.1*vdd} {tclk/2+10n} 0 {tclk} 0) r=0 td={tclk}
+RCLK CLK_SRC CLK 1k
+
+* sequencer clock, edges at the same times as CLK
 VCTL CLK_CTL 0 0
 AOSC CLK_CTL clk_d oscillator
 .model oscillator d_osc cntl_array=[-1 1] freq_array=[32768 32768] duty_cycle=0.5 init_phase=180
-ACLK [clk_d] [CLK_SRC] clock_out
-.model clock_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
-RCLK CLK_SRC CLK 1k
 
 * trim code 128
-VT7 T7_SRC 0 PWL(0 0 10u {vdd})
+BT7 T7_SRC 0 V=v(VDD)
 RT7 T7_SRC TRIM7 1k
 VT0 T0_SRC 0 0
 RT6 T0_SRC TRIM6 1k
@@ -73,18 +80,21 @@ RCHOP CHOP_SEQ CHOP 1k
 XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + INT_RST REF_SEL CHOP BS pirel_analog
 
-* A relative tolerance of 1e-3 halves the run time against the project's 1e-4. The charge tolerance is
-* scaled to the circuit's femtocoulomb charges. The 1 TOhm shunt gives the nearly floating PSP noise and
-* rhigh thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm. The run still stops
-* with 'timestep too small' at a clock edge early in the conversion.
+* A relative tolerance of 1e-3 halves the run time against the project's 1e-4, and the charge tolerance is
+* scaled to the circuit's femtocoulomb charges. The 1 TOhm shunt gives the nearly floating PSP noise and rhigh
+* thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm.
+* The step is held to 0.1 us. PSP and r3_cmc have no voltage limiting in ngspice, and a Newton solve that fails
+* after a long step into a phase edge is retried from its own last iterate, where these models can return NaN.
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12
+.param tstop={(3+8*mode)*tclk + 130.5*tclk}
+.tran 0.1u {tstop} 0 0.1u
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present. This restores ngspice's own default of 7.
 set xtrtol=7
 save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
 + v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
-tran 0.2u 4.3m 0 2u
+run
 let tclk = 1/32768
 * the supply ramps from 0 V, so take its settled value
 let vsup = vecmax(v(VDD))

@@ -64,6 +64,17 @@ def check_log(text):
     read_figures(text)
 
 
+def check_run(text, returncode):
+    """Judge a finished ngspice run, giving the solver's own message before the exit code.
+
+    ngspice can crash while it quits a cosimulation after a stopped transient, so a run that stopped in the
+    solver often exits with a signal. The message in the log says why, so it is read first.
+    """
+    check_log(text)
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} after a log with no failure in it")
+
+
 def read_table(path, columns):
     """Rows of an ngspice wrdata file as an array of shape (rows, columns)."""
     path = Path(path)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pirel.logs import SimulationError, check_log, read_figures, read_table
+from pirel.logs import SimulationError, check_log, check_run, read_figures, read_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -57,3 +57,22 @@ def test_rejects_bad_table(tmp_path, text):
 def test_rejects_missing_table(tmp_path):
     with pytest.raises(SimulationError):
         read_table(tmp_path / "none.txt", 2)
+
+
+def test_solver_message_wins_over_exit_code():
+    text = (
+        "Circuit: agreement run\n"
+        "doAnalyses: TRAN:  Timestep too small; time = 0.000259399, timestep = 2.5e-18\n"
+        "count = 32\n"
+    )
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        check_run(text, -11)
+
+
+def test_crash_after_clean_log():
+    with pytest.raises(SimulationError, match="exited with -11"):
+        check_run("Circuit: agreement run\ncode_err = 0.3\n", -11)
+
+
+def test_clean_run_passes():
+    check_run("Circuit: agreement run\ncode_err = 0.3\n", 0)
