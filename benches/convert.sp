@@ -36,7 +36,7 @@ VCLK CLK_SRC 0 PWL(0 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0
 + {tclk/2+8n} {0.2*vdd} {tclk/2+9n} {0.1*vdd} {tclk/2+10n} 0 {tclk} 0) r=0 td={tclk}
 RCLK CLK_SRC CLK 1k
 
-* sequencer clock, edges at the same times as CLK
+* sequencer clock, rising with CLK from the first cycle on
 VCTL CLK_CTL 0 0
 AOSC CLK_CTL clk_d oscillator
 .model oscillator d_osc cntl_array=[-1 1] freq_array=[32768 32768] duty_cycle=0.5 init_phase=180

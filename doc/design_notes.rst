@@ -23,12 +23,52 @@ Comparator decisions lost at 0.5 V common mode
 
 The comparator was first strobed only in the non-overlap gap after φ1. With the integrator outputs near 0.5 V the StrongARM latch could not resolve an input of tens of mV within that gap, the precharge cleared it, and the SR latch kept the old decision for several cycles. The strobe now runs from the end of early φ1 to the next rising clock edge, so the latch has the whole of φ2 to resolve.
 
-Whole-circuit run stops in the solver
--------------------------------------
+Whole-circuit run stopped in the solver
+---------------------------------------
 
-This failure is not fixed, and every conversion row stays open because of it. The transient of the whole circuit stops with 'timestep too small' at a clock edge, within the first 13 cycles of every run tried. With the Sparse solver the stop is reported at the IBIAS node or with no cause recorded. With KLU it is the convergence test of the centre npn13G2 (XQ0, the lone device on VBE1). The same stop was met in a run of the converter core alone (bias, clkgen, swlogic, sc_int, ota, comparator, with bench sources for the front-end and PTAT outputs), so it is not the PTAT core's alone.
+The transient of the whole circuit stopped with 'timestep too small' near a clock edge, after a number of cycles that moved with every change to the deck. The message named the centre npn13G2 (XQ0), the IBIAS node or no cause. The first round of trials, listed at the end of this note, changed tolerances, solvers, shunts and stand-in blocks, and each only moved the stop.
 
-These changes were tried on one pH 7 run of the convert bench. Each moved the stop, and none removed it:
+To see what the solver did, we ran the deck once with a diagnostic build of the kit's PSP and R3 models: a small OSDI library, kept outside the project, that forwards every call to the kit's compiled model and prints the terminal voltages of each Newton iterate that leaves ±5 V, with the number of iterations at each time point. It showed the following.
+
+- Every stop begins with a Newton solve that does not converge within ngspice's 100 iterations. ngspice then cuts the step by 8 and starts the next solve from the last iterate of the failed one. Built-in devices extrapolate their own terminal voltages from the previous time points at that moment, but OSDI devices (PSP and R3) take that iterate as it is. When it holds nodes tens of volts to kilovolts outside the rails, r3_cmc and PSP return NaN, and every later retry starts from NaN until the step reaches its minimum. In the run at the typical corner that stopped at 16 µs, the failed iterate held the OTA and integrator nodes at up to 28 V, and the retry drove the rhigh ladders of the bias divider and the DAC to −13 kV and then NaN. The device that the message names only reports it.
+- The failed solves come at four places. With the clock from a dac_bridge, at the clock edges themselves (97 failed solves in the first nine cycles of the run that stopped at 259 µs). While the supply ramps, in the switch logic and the phase generator at 0.5 to 0.6 V of supply. At the start-up of the OTA loop, about 6 µs after the ramp, when the steps had grown to 0.5 µs. In the steady state, at the delayed phase edges 0.2 µs after the rising clock edge and 0.55 µs after the falling one, where P2 ramps through the thresholds of the switch-logic gates. There the NAND chain that drives the C_ext short (N6, N7 and SEXHB, gates XG18 to XG20) swings between −1 V and 2.3 V from one iterate to the next, after a step of a few nanoseconds.
+
+So the cause is a failed Newton solve meeting models that have no voltage limiting, which no tolerance removes. What can be removed is the long step into an edge. The convert deck now does three things, and each is right on its own:
+
+- The clock is a PWL source whose 10 ns edges are ten 1 ns segments, repeated every cycle. Each segment is a breakpoint, so the solver crosses the edge in short steps, and the clock stays low until the supply has settled.
+- The supply rises in 0.5 µs segments over 10 µs, and the bench's references, bias current and trim levels follow it, so no pin is driven above an unpowered rail.
+- The step is held to 0.1 µs, so the phase generator's delayed edges and the OTA's start-up are never met with a long step.
+
+With these, every conversion of the sign-off reaches its end: pH 4, 7 and 10 at tt, temperature at all three corners, and pH 4 on three mismatch seeds and at all three corners. The diagnostic run of pH 7 at tt with these settings still had nine failed solves, all at the P2 edge 0.55 µs after a falling clock edge in four of the 133 cycles, and each recovered on the next try. So the odds are lower but the cause is not gone, and the crossings of the specification's ranges are still to be run. The next step is the P2 edge itself: why the switch-logic NAND chain oscillates between Newton iterates there.
+
+Trials after the diagnosis, each on pH 7 at tt with the diagnostic build:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - setting
+     - result
+   * - clock from the dac_bridge, 10 µs supply ramp in one segment, steps up to 2 µs (the old deck)
+     - stopped at 259 µs after 97 failed solves
+   * - PWL clock, otherwise as the old deck
+     - stopped at 16 µs, at the OTA start-up
+   * - PWL clock, steps up to 0.2 µs
+     - ran to the end in 924 s, count 64, with 36 failed solves at the P2 edge
+   * - PWL clock, steps up to 0.1 µs
+     - ran to the end in 1001 s, count 64, with 24 failed solves
+   * - PWL clock, supply in 0.5 µs segments, steps up to 0.1 µs (kept)
+     - ran to the end in 1063 s, count 64, with 9 failed solves at the P2 edge
+   * - as kept, with trapezoidal integration
+     - ran to the end in 568 s, count 64, but with 28 failed solves, six of them in a row at cycle 15. Gear is kept because it fails fewer solves.
+   * - as kept, but with a buffered delay stage in clkgen (two more inverters, so P1 and P2 switch in about 1 ns)
+     - 44 failed solves in the first six cycles, against none; with steps up to 2 µs it stopped at cycle 69. The sharp phase edges did not help, so clkgen keeps its slow second stage.
+   * - as kept, but with windows of breakpoints every 0.1 µs for 1 µs after each edge and steps up to 2 µs elsewhere
+     - failed every solve at 16.3 µs, at the OTA start-up, and was ended by hand
+   * - supplies at their final value from t = 0, with an operating point (buffered clkgen)
+     - the operating point was not found
+
+The first round of trials, before the diagnosis, each on one pH 7 run and each of which only moved the stop:
 
 - reltol 1e-4 and 1e-3, XSPICE's trtol at 1, 3 and 7, maximum steps of 0.5 µs and 2 µs, itl4 up to 200, gear of order 1 and 2, and trapezoidal integration;
 - abstol up to 1e-9, chgtol, vntol, gmin 1e-10 and 1e-11, and node shunts (rshunt) of 1e14, 1e12, 1e11 and 1e10;
@@ -41,10 +81,6 @@ These changes were tried on one pH 7 run of the convert bench. Each moved the st
 - for diagnosis only, every rhigh replaced by an ideal resistor, and a copy of the npn13G2 card with its series resistances set to zero. Both still stopped at the centre HBT.
 
 A run of the clock generator, the switch logic and the comparator alone, with bench sources for everything else, also stopped, at node CK of the clock generator after 40 cycles at reltol 1e-3. It ran through 131 cycles with reltol 1e-4 (394 s) or with a charge tolerance of 1e-16 C (329 s), which puts the cause in the time-step control at the clock edges rather than in one block.
-
-The rhigh model's thermal node and the PSP noise node leave the matrix nearly singular (ngspice reports 'singular matrix' at such nodes in the operating point), which fits the stops moving with the solver and the shunt. A 10 GΩ shunt let a 300 µs run of the converter core with the PTAT core pass, but not the whole circuit. The next step is to find the element whose Newton iterations do not settle at these edges, in a run of the converter core with its blocks added one at a time.
-
-Several of these changes were kept because each is right on its own. IBIAS has its pad capacitance. The clock is driven from a digital oscillator through a bridge with 10 ns edges, because an adc_bridge on an analog edge can toggle within one Newton solve. The supplies ramp up, so the first point is the trivial one. The PTAT core uses a self-biased cascode and has its reservoirs (see the next note).
 
 PTAT core cascode bias and reservoirs
 -------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work. Each finding below was shown with a failing case and fixed in the plan. The last column names the test or run that covers it, and says so plainly where that run is not built yet.
+The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, and R10 to R14 come from the review of the first whole circuit. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed against the specification before any design work. Each fin
      - The temperature-mode reference added to the input instead of subtracting, so the output ran to a rail and M = N at every temperature.
      - blocks the specification
      - Signs are stated as the change of VOUT_P − VOUT_N, and with BS = 1 the reference pulls against the input in both modes.
-     - conversion_temperature row of the convert bench (built). The whole-circuit run stops in the solver before a count exists, so the row is open in signoff/pending.
+     - conversion_temperature row of the convert bench (built, met at all three corners, +0.21 to +0.60 counts).
    * - R2
      - Temperature mode and the change from pH mode never ran on transistors, so a swapped BS polarity on C_ext would pass.
      - verification gap
      - The temperature run idles in pH mode and then converts temperature. The sequencer changes REF_SEL only at the edge that opens cycle 0, which the logic bench checks.
-     - logic bench (built, met) and the conversion_temperature row, whose deck idles 8 cycles in pH mode first (built, open: the whole-circuit run stops in the solver).
+     - logic bench (built, met) and the conversion_temperature row, whose deck idles 8 cycles in pH mode first (built, met).
    * - R3
      - A DAC search on 128-cycle conversions stops up to 2.9 mV from null, because such a conversion reads M = 64 for any input within ±2.5 mV.
      - the procedure misses the specification
@@ -51,9 +51,34 @@ The plan was reviewed against the specification before any design work. Each fin
      - No transistor run had an offset, so a stuck OTA chopper gave the same counts as a working one.
      - verification gap
      - A short fixed-seed mismatch run of the whole circuit, and a sequencer fault that never chops.
-     - Fault seq_no_chop on the logic bench (built, caught), and the conversion_mismatch row on 3 seeds (built, open: the whole-circuit run stops in the solver).
+     - Fault seq_no_chop on the logic bench (built, caught), and the conversion_mismatch row on 3 seeds (built, met, −2.67 to +0.33 counts).
    * - R9
      - The integrator's input common mode left a PMOS pair 0.12 V for its tail at 1.14 V.
      - costs margin
      - One VCM of about 0.5 V is both the input common mode and the CMFB target, and every plate is on a driven node in each phase.
-     - ota bench over input common modes of 0.40 to 0.65 V and the startup row (built, met), and every convert run (built, open: the whole-circuit run stops in the solver).
+     - ota bench over input common modes of 0.40 to 0.65 V and the startup row (built, met), and every convert run (built, met).
+   * - R10
+     - The whole-circuit transient stopped with 'timestep too small' at a clock edge, after a number of cycles that moved with every change, so no conversion row had a count.
+     - blocks every conversion row
+     - The mechanism was found with a diagnostic build of the PSP and R3 models (Design notes, 'Whole-circuit run stopped in the solver'): a Newton solve that fails after a long step into an edge is retried from its own last iterate, where these models return NaN. The convert deck now crosses every clock edge in 1 ns segments, ramps the supply in 0.5 µs segments and holds the step to 0.1 µs.
+     - Every conversion row of the sign-off runs to its end at every corner and seed that it names, and is met. A diagnostic run of pH 7 at tt still had nine failed solves at the P2 edge, each of which recovered, so the cause is narrowed but not removed, and the crossings are still to be run.
+   * - R11
+     - The comparator's decision can flip within 5 ns after the edge at which the sequencer samples BS, and the count moved by 2 with 6 ns of clock delay.
+     - blocks a row, verification gap
+     - Not fixed yet. The comparator's timing is to be redesigned so that BS is still from well before to well after the sampling edge, and the bench's sequencer is to be clocked from CLK with a real delay.
+     - Not built yet. The convert bench's decision_flips figure and its project row come with the comparator's redesign.
+   * - R12
+     - One 128-cycle conversion took 17 to 18 minutes of one core, against 10.
+     - misses a budget
+     - Not met yet. The runs with the settings of R10 take 16 to 20 minutes of one core each (README). Nearly all of it is the PSP evaluation at about 1 ms per Newton iteration over some 900 accepted points a cycle.
+     - The README's measured figure.
+   * - R13
+     - After a stopped run ngspice segfaulted as the agreement bench quit the cosimulation, so CI showed the exit code instead of the solver's message.
+     - hides a cause
+     - The bench reads the log before the exit code and reports the solver's message.
+     - tests/test_logs.py (a log with 'Timestep too small' and exit code −11 must raise with the solver's message).
+   * - R14
+     - The bench's clock was at 1.2 V from t = 0 while VDD ramped from 0 V.
+     - bench hazard
+     - The clock stays low until the supply has settled, and the references, bias current and trim levels follow the supply as it ramps.
+     - The convert deck as read.

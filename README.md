@@ -14,7 +14,9 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice. The blocks meet their own rows, but the whole circuit does not convert yet: its transient stops in ngspice with 'timestep too small' at a clock edge within the first 13 cycles (Design notes, section 'Whole-circuit run stops in the solver'). So the conversion rows and the supply current stand open in signoff/pending, with no figure.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the whole circuit converts pH and temperature at the typical corner with the sequencer in d_cosim. A conversion takes 16 to 20 minutes of one core (the convert runs of the sign-off, each on its own core with the other seven busy), against the 10 minutes that the plan allows, so that budget is still open. Every conversion row of the sign-off reaches its end and is met: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
+
+The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the three changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. A diagnostic run of pH 7 at tt still had nine Newton solves that failed and then recovered, so the cause is narrowed, not removed.
 
 Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads. Nothing is drawn or extracted yet.
 
@@ -32,13 +34,19 @@ Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). E
 | output common mode 8 cycles after a VDD ramp | ±50 mV | 16.4 mV (fast) | 3 corners | schematic |
 | logic bench failures | 0 | 0 of 124590 checks | RTL | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 of 234 checks | RTL | RTL in Icarus |
-| 128-cycle conversions, supply current | ±3 counts, ≤ 5 µA | none, the run stops in the solver | | schematic |
+| 128-cycle pH conversions, count minus ideal | ±3 counts | +0.33, 0.00 and −0.33 (counts 32, 64 and 96 for pH 4, 7 and 10) | tt | schematic |
+| 128-cycle temperature conversion after pH idle | ±3 counts | +0.21 (slow, count 80), +0.32 (tt, 88), +0.60 (fast, 95) | 3 corners | schematic |
+| pH 4 on mismatch seeds | ±3 counts | −2.67 (seed 2, count 29), −0.67 and +0.33 | 3 seeds at tt | schematic |
+| pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic |
+| supply current while converting | ≤ 5 µA | 1.364 µA | pH 4, 7 and 10 at tt | schematic |
 
 The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), and a PTAT array of 23 devices fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %). At 50 °C that fault reads −0.93 % to −0.98 %, just inside the row.
 
 The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
-The CPU time of one conversion is not measured, because no whole-circuit run reaches its end.
+Seed 2 of the mismatch run reads 2.7 counts low because its mismatch draw gives a ΔVBE of 76.6 mV against 82.0 mV for the nominal part, and the ideal count is taken from (kT/q)·ln 24. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
+
+The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.22 µA at the slow corner and 1.64 µA at the fast one (agreement bench, figure idd_ua).
 
 ## Sequencer
 
@@ -74,7 +82,7 @@ The main job is a pH 7 conversion on transistors at the typical corner, which pr
 make convert
 ```
 
-It stops today with the solver failure described above, and make reports that no count was printed. `bash .ci/run` passes the tests and runs the whole sign-off.
+It takes about 17 minutes of one core. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
