@@ -31,7 +31,7 @@ The transient of the whole circuit stopped with 'timestep too small' near a cloc
 To see what the solver did, we ran the deck once with a diagnostic build of the kit's PSP and R3 models: a small OSDI library, kept outside the project, that forwards every call to the kit's compiled model and prints the terminal voltages of each Newton iterate that leaves ±5 V, with the number of iterations at each time point. It showed the following.
 
 - Every stop begins with a Newton solve that does not converge within ngspice's 100 iterations. ngspice then cuts the step by 8 and starts the next solve from the last iterate of the failed one. Built-in devices extrapolate their own terminal voltages from the previous time points at that moment, but OSDI devices (PSP and R3) take that iterate as it is. When it holds nodes tens of volts to kilovolts outside the rails, r3_cmc and PSP return NaN, and every later retry starts from NaN until the step reaches its minimum. In the run at the typical corner that stopped at 16 µs, the failed iterate held the OTA and integrator nodes at up to 28 V, and the retry drove the rhigh ladders of the bias divider and the DAC to −13 kV and then NaN. The device that the message names only reports it.
-- The failed solves come at four places. With the clock from a dac_bridge, at the clock edges themselves (97 failed solves in the first nine cycles of the run that stopped at 259 µs). While the supply ramps, in the switch logic and the phase generator at 0.5 to 0.6 V of supply. At the start-up of the OTA loop, about 6 µs after the ramp, when the steps had grown to 0.5 µs. In the steady state, at the delayed phase edges 0.2 µs after the rising clock edge and 0.55 µs after the falling one, where P2 ramps through the thresholds of the switch-logic gates. There the NAND chain that drives the C_ext short (N6, N7 and SEXHB, gates XG18 to XG20) swings between −1 V and 2.3 V from one iterate to the next, after a step of a few nanoseconds.
+- The failed solves come at four places. With the clock from a dac_bridge, at the clock edges themselves (97 failed solves in the first nine cycles of the run that stopped at 259 µs). While the supply ramps, in the switch logic and the phase generator at 0.5 to 0.6 V of supply. At the start-up of the OTA loop, about 6 µs after the ramp, when the steps had grown to 0.5 µs. In the steady state, at the delayed phase edges 0.2 µs after the rising clock edge and 0.55 µs after the falling one. At the second of these, P2 ramps through the thresholds of the switch-logic gates, and the NAND chain that drives the C_ext short (N6, N7 and SEXHB, gates XG18 to XG20) swings between −1 V and 2.3 V from one iterate to the next, after a step of a few nanoseconds.
 
 So the cause is a failed Newton solve meeting models that have no voltage limiting, which no tolerance removes. What can be removed is the long step into an edge. The convert deck now does three things, and each is right on its own:
 

@@ -70,8 +70,8 @@ The plan was reviewed against the specification before any design work, and the 
    * - R12
      - One 128-cycle conversion took 17 to 18 minutes of one core, against 10.
      - misses a budget
-     - Not met yet. The runs with the settings of R10 take 16 to 20 minutes of one core each (README). Nearly all of it is the PSP evaluation at about 1 ms per Newton iteration over some 900 accepted points a cycle.
-     - The README's measured figure.
+     - Not met yet. The runs with the settings of R10 take 16 to 20 minutes of one core each (README). Most of it is device evaluation: about 1.6 ms a Newton iteration, about 4 iterations an accepted point and some 900 accepted points a cycle, and the matrix load took 88 % of a diagnostic run.
+     - The README's measured figure, and CI's own time (37 minutes on 8 cores, against 30).
    * - R13
      - After a stopped run ngspice segfaulted as the agreement bench quit the cosimulation, so CI showed the exit code instead of the solver's message.
      - hides a cause
