@@ -10,8 +10,8 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 BTEMP TEMP_C 0 V=temper
 BMODE MODE_PAR 0 V={mode}
 BPH PH_PAR 0 V={ph}
-* Every source ramps up with the supply over 10 us, drawn as 0.5 us segments so that the solver takes
-* short steps while the logic passes through its low-supply states.
+* The supply ramps up over 10 us in 0.5 us segments, so that the solver takes short steps while the logic
+* passes through its low-supply states. The bench's other sources follow it.
 VDD VDD 0 PWL(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd} 3u {0.3*vdd}
 + 3.5u {0.35*vdd} 4u {0.4*vdd} 4.5u {0.45*vdd} 5u {0.5*vdd} 5.5u {0.55*vdd} 6u {0.6*vdd} 6.5u {0.65*vdd}
 + 7u {0.7*vdd} 7.5u {0.75*vdd} 8u {0.8*vdd} 8.5u {0.85*vdd} 9u {0.9*vdd} 9.5u {0.95*vdd} 10u {vdd})

@@ -16,7 +16,7 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the whole circuit converts pH and temperature at the typical corner with the sequencer in d_cosim. A conversion takes 16 to 20 minutes of one core (the convert runs of the sign-off, each on its own core with the other seven busy), against the 10 minutes that the plan allows, so that budget is still open. Every conversion row of the sign-off reaches its end and is met: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
 
-The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the three changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. A diagnostic run of pH 7 at tt still had nine Newton solves that failed and then recovered, so the cause is narrowed, not removed.
+The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the three changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. A diagnostic run of pH 7 at tt, made outside the sign-off, still had nine Newton solves that failed and then recovered, so the cause is narrowed, not removed.
 
 Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads. Nothing is drawn or extracted yet.
 
@@ -44,7 +44,7 @@ The planted faults are caught: a sequencer that never chops fails the logic benc
 
 The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
-Seed 2 of the mismatch run reads 2.7 counts low because its mismatch draw gives a ΔVBE of 76.6 mV against 82.0 mV for the nominal part, and the ideal count is taken from (kT/q)·ln 24. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
+Seed 2 of the mismatch run reads 2.7 counts low because its mismatch draw gives a ΔVBE of 76.6 mV against 82.0 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
 
 The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.22 µA at the slow corner and 1.64 µA at the fast one (agreement bench, figure idd_ua).
 
@@ -82,7 +82,7 @@ The main job is a pH 7 conversion on transistors at the typical corner, which pr
 make convert
 ```
 
-It takes about 17 minutes of one core. `bash .ci/run` passes the tests and runs the whole sign-off.
+It takes about 17 minutes of one core, as the pH conversions at tt took in the sign-off run. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
