@@ -2,6 +2,7 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 .param ph=7 mode=0
 .param tclk={1/32768}
 .param tconv={(3+8*mode)*tclk}
+.param tseq=5n
 
 .include $ROOT/ip/pirel_analog.spice
 .include $ROOT/benches/sensor.spice
@@ -10,6 +11,7 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 BTEMP TEMP_C 0 V=temper
 BMODE MODE_PAR 0 V={mode}
 BPH PH_PAR 0 V={ph}
+BSEQ SEQ_PAR 0 V={tseq}
 * The supply ramps up over 10 us in 0.5 us segments, so that the solver takes short steps while the logic
 * passes through its low-supply states. The bench's other sources follow it.
 VDD VDD 0 PWL(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd} 3u {0.3*vdd}
@@ -36,10 +38,9 @@ VCLK CLK_SRC 0 PWL(0 0 1n {0.1*vdd} 2n {0.2*vdd} 3n {0.3*vdd} 4n {0.4*vdd} 5n {0
 + {tclk/2+8n} {0.2*vdd} {tclk/2+9n} {0.1*vdd} {tclk/2+10n} 0 {tclk} 0) r=0 td={tclk}
 RCLK CLK_SRC CLK 1k
 
-* sequencer clock, rising with CLK from the first cycle on
-VCTL CLK_CTL 0 0
-AOSC CLK_CTL clk_d oscillator
-.model oscillator d_osc cntl_array=[-1 1] freq_array=[32768 32768] duty_cycle=0.5 init_phase=180
+* sequencer clock from CLK, 5 ns late as behind the logic's clock buffer
+ABRIDGE_CLK [CLK] [clk_d] bridge_clock
+.model bridge_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={tseq} fall_delay={tseq}
 
 * trim code 128
 BT7 T7_SRC 0 V=v(VDD)
@@ -92,7 +93,7 @@ XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present. This restores ngspice's own default of 7.
 set xtrtol=7
-save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
+save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(SEQ_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
 + v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
 run
 let tclk = 1/32768
@@ -137,6 +138,12 @@ let mu = (2*count/128 - 1)*(1-mode) + count/128*mode
 let idd = -iavg*1e6
 let vin = vinavg*1e3
 let dvbe = dvbeavg*1e3
+
+* BS around the counted edges, for the post script
+let first = tc + 1.5*tclk
+let seqdelay = v(SEQ_PAR)[0]
+wrdata decision.txt v(CLK) v(BS)
+wrdata sampling.txt first seqdelay vsup
 if tdone > 0
   echo "code_err = $&code_err"
   echo "idd_ua = $&idd"

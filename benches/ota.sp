@@ -61,11 +61,12 @@ XDP2 P2 P2B tb_level on={dp2}
 XDRST RSTD RSTDB tb_level on={drst}
 XDCHP CHOP CHOPB tb_level on={dchop}
 XDCKC CKC CKCB tb_level on=0
+XDPRE PREB PRE tb_level on=0
 
 * converter core around the break
 XINT VDD 0 FE_P FE_N VBE1 VBE24 VRL VRH VCM RP RN OUTP OUTN SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB P1E P1EB P2E P2EB RSTD RSTDB sc_int
 XOTA VDD 0 IB_OTA FP FN OUTP OUTN VCM P1 P1B P2 P2B CHOP CHOPB VCMFB VBN ota
-XCMP VDD 0 OUTP OUTN CKC BS comparator
+XCMP VDD 0 OUTP OUTN CKC PREB BS comparator
 
 * wire loads as in the core
 XW1 OUTP 0 cparasitic c=20f

@@ -1,5 +1,5 @@
 * Two-phase non-overlapping clock with early phases and comparator strobe
-.subckt clkgen VDD VSS CLK P1 P1B P2 P2B P1E P1EB P2E P2EB CKC
+.subckt clkgen VDD VSS CLK P1 P1B P2 P2B P1E P1EB P2E P2EB CKC PREB
 
 * input buffer
 * Minimum gates with 2:1 PMOS for equal edges. Nothing here drives more than 100 fF of phase wiring.
@@ -22,12 +22,16 @@ XD4 P2 P2D VDD VSS clkgen_delay
 XL1 P1 P1B VDD VSS clkgen_inv
 XL2 P2 P2B VDD VSS clkgen_inv
 
-* strobe from the end of early phi1 to the next rising clock
-* The latch evaluates for the whole of phi2, because at 0.5 V of input common mode it can take longer than the
-* non-overlap gap to resolve a small input. Its SR latch ignores a decision that comes late in the gap.
-XS1 CK P1E CKCB VDD VSS clkgen_nor2
-XS2 CKCB CKCI VDD VSS clkgen_inv
-XS3 CKCI CKC VDD VSS clkgen_inv
+* comparator precharge, then its strobe in the gap after phi1
+* The latch evaluates only while the integrator output still holds the value of the last phi2, from the end of
+* early phi1 to the start of early phi2, so a decision never sees the output move. The precharge waits for late
+* phi2, so the tail is off well before it starts, and the strobe is gated by the released precharge, so the
+* tail cannot turn on before the precharge has let go.
+XS1 CK P1E P2 PREB VDD VSS clkgen_nor3
+XS2 PREB PRE VDD VSS clkgen_inv
+XS3 PRE P2E STROBE VDD VSS clkgen_nor2
+XS4 STROBE STROBEB VDD VSS clkgen_inv
+XS5 STROBEB CKC VDD VSS clkgen_inv
 .ends
 
 .subckt clkgen_inv A Y VDD VSS

@@ -1,9 +1,9 @@
 * StrongARM latch and NAND set-reset latch holding BS
-.subckt comparator VDD VSS INP INN CKC BS
+.subckt comparator VDD VSS INP INN CKC PREB BS
 
 * latch, evaluating while CKC is high
 * Input pair 2u/0.5u for a few mV of offset, which the loop shapes away. The cross-coupled devices and
-* switches are minimum size, because the latch has a whole phase to resolve.
+* switches are minimum size, because the latch has the whole non-overlap gap (400 ns at tt) to resolve.
 XMT TL CKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM1 D1 INP TL VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XM2 D2 INN TL VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -12,11 +12,11 @@ XM4 OR OL D2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM5 OL OR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM6 OR OL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* precharge
-XM7 OL CKC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM8 OR CKC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM9 D1 CKC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM10 D2 CKC VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* precharge, low while PREB is low
+XM7 OL PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM8 OR PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM9 D1 PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM10 D2 PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * set-reset latch, OL low sets BS
 * Minimum static gates, and three inverters so BS drives its wire and the switch logic with a sharp edge.
