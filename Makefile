@@ -8,6 +8,17 @@ build/rtl/pirel_seq_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pirel_seq_cosim -o $@ $(RTL_SOURCES)
 
+PYTHON_EXE ?= python3
+
+.PHONY: layout plot
+
+# The script takes a second, so it runs every time.
+layout:
+	$(PYTHON_EXE) layout/ptat_core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 .PHONY: test
 
 test: rtl
