@@ -89,8 +89,4 @@ XQ21 VBE24 VBE24 VSS VSS npn13G2 selft=0
 XQ22 VBE24 VBE24 VSS VSS npn13G2 selft=0
 XQ23 VBE24 VBE24 VSS VSS npn13G2 selft=0
 XQ24 VBE24 VBE24 VSS VSS npn13G2 selft=0
-
-* output wire loads to the integrator
-XWV1 VBE1 VSS cparasitic c=40f
-XWV24 VBE24 VSS cparasitic c=40f
 .ends ptat_core
