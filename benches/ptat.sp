@@ -5,6 +5,9 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 IREF VDD IBIAS 100n
 XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA bias
+* Where bias is not one of the configuration's cells (the drawn core's own sign-off), its schematic comes
+* from here. Elsewhere signoff drops this copy for its own.
+.include ../ip/bias.spice
 
 * loads on the unused sinks, as their own blocks' PMOS diodes
 XLFE IB_FE IB_FE VDD VDD sg13_lv_pmos w=2u l=8u ng=1
