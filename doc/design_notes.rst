@@ -117,3 +117,65 @@ Common-mode margin read 10° low
 
 Driving the CMFB node directly gave about 10° too little margin, because the sense capacitors feed the drive forward to the outputs, which acts as a right-half-plane zero. The bench now takes the common-mode loop from three AC runs (the node driven, the node driven with the OTA's outputs held, and a current injected into those outputs), which separates the loop from the feed-forward path.
 
+
+Drawn PTAT core
+---------------
+
+The PTAT core is drawn by layout/ptat_core.py, which places and wires every device of ip/ptat_core.spice with KLayout's Python module and writes build/layout/ptat_core.gds (`make layout`). The 25 npn13G2 are the kit's own cells from sg13g2_pr.gds. They abut at 6.3 µm by 6.71 µm, so their substrate rings merge into one grid, and the 5×5 array with the centre device in its middle is surrounded by a ring of 24 dummies with every terminal on VSS. The MOS devices are the kit's KLayout PCells at the schematic's sizes. The PMOS units and their cascodes stand in two rows in the order A B A B R B A B A, so banks A and B share their centroid with the reference. The sink feed lies under the units, with its cascode at the end of the cascode row, and every IB gate is on one poly net that is contacted at the reference cascode's drain. The chopper switches and the inverter sit above the cascodes in the same well, and the centre sink sits above the well, each of its mirror and cascode pairs on one poly sheet. The two 2 pF reservoirs (cap_cmim PCells) fill the top of the core, with their bottom plates joined on Metal5 and taken down to VSS at the guard ring. A p+ guard ring on VSS surrounds the core, and an n+ tie on VDD runs along three sides of the well.
+
+.. image:: ptat_core_layout.png
+   :width: 400
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - VDD
+     - Metal1
+     - well tie
+   * - VSS
+     - Metal1
+     - guard ring
+   * - IB
+     - Metal3
+     - bottom edge
+   * - CHOP
+     - Metal2
+     - right edge
+   * - VBE1, VBE24
+     - Metal3
+     - right edge
+
+signoff/ptat_core.toml judges the core alone. Its ptat bench is benches/ptat.sp, which feeds IB from the bias block as the macro does and includes that block's schematic, since the block is not drawn. signoff/pirel.toml simulates the same extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout decks
+     - no violation
+   * - LVS, Magic and netgen
+     - 57 devices and 6 ports match (the 24 dummies are dropped as shorted)
+   * - extracted wiring
+     - 185 fF in all, 27 fF on VBE1 and 69 fF on VBE24
+   * - area
+     - 9195 µm²
+   * - ΔVBE error on the extracted core
+     - −0.44 % to +0.44 % over tt, slow and fast at 0 and 50 °C
+
+Magic's netlist does not carry the schematic's selft=0, so the extracted npn13G2 run with the kit's default self-heating. At 100 nA this moves ΔVBE by less than 1e-5 %, but the 24 dummies carry no current, and at slow and fast 50 °C the operating point of the ptat bench starts from a singular matrix at a dummy's internal collector node. ngspice resolves it by gmin stepping, and the result equals a run with selft=0 on the dummies. A 140 µs transient with three chopper edges also completes at every corner. The whole-circuit transients have not been run on the extracted core yet.
+
+The kit's deck found nothing in the first layout. Two failures came up around it.
+
+LVS refused the schematic's wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first LVS run stopped because the schematic held ideal elements, the estimated output loads XWV1 and XWV24 (cparasitic, 40 fF each). They were removed, since the extraction now gives the core's own wiring.
+
+The 23-device fault stopped reaching the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once signoff/pirel.toml gave ptat_core its layout, the ptat bench simulated the extracted core, which still held 24 devices, so the fault that drops XQ24 from the schematic read −0.43 % at 0 °C and was no longer caught. Its patch no longer applied either, because the wire loads that it held as context were gone. The patch now also wires one array device of the layout as a dummy, and the fault rebuilds the layout with `make layout` before its run, which brings ΔVBE back to −1.79 % at 0 °C (tt).

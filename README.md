@@ -18,7 +18,7 @@ Every block of the plan is on transistors in ip/, with the analog top ip/pirel_a
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the three changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. A diagnostic run of pH 7 at tt, made outside the sign-off, still had nine Newton solves that failed and then recovered, so the cause is narrowed, not removed.
 
-Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads. Nothing is drawn or extracted yet.
+Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads, but for the PTAT core. That core is drawn (layout/ptat_core.py) and signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS, and signoff/pirel.toml now simulates its extracted netlist. Its ΔVBE row below comes from the extracted core. The conversion rows still date from the run on its schematic.
 
 | row | limit | worst figure | over | view |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). E
 | DAC smallest step | ≥ 0 LSB | 0.386 LSB | same | schematic |
 | DAC LSB | 0.46 to 0.48 mV | 0.46835 to 0.46855 mV | same | schematic |
 | DAC reference current | ≤ 0.5 µA | 0.293 µA (fast) | same | schematic |
-| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.442 % to +0.442 % | 3 corners at 0 and 50 °C | schematic (the row asks for extracted) |
+| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.442 % to +0.441 % | 3 corners at 0 and 50 °C | extracted |
 | OTA phase margin | ≥ 60° | 88.5° (slow) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
 | CMFB phase margin | ≥ 45° | 88.9° (fast) | same | schematic |
 | OTA open-loop gain (project row) | ≥ 70 dB | 73.0 dB (fast, reset φ2) | same | schematic |
@@ -40,7 +40,7 @@ Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). E
 | pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic |
 | supply current while converting | ≤ 5 µA | 1.364 µA | pH 4, 7 and 10 at tt | schematic |
 
-The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), and a PTAT array of 23 devices fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %). At 50 °C that fault reads −0.93 % to −0.98 %, just inside the row.
+The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
 
 The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
@@ -68,11 +68,12 @@ In ngspice the sequencer runs through d_cosim (`simulation="ivlng"`) from build/
 
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and KLayout's module (klayout), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `bash .ci/run` | installs what CI uses, builds the RTL, runs the tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `bash .ci/run` | installs what CI uses, draws the PTAT core (`make layout`), builds the RTL, runs the tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make layout` | writes the PTAT core's GDS to build/layout/ptat_core.gds |
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -94,4 +95,5 @@ It takes about 17 minutes of one core, as the pH conversions at tt took in the s
 | pirel/ | count-to-ratio code, DNL extraction, log reading and trim search |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the open items |
+| layout/ | the PTAT core's layout script and the script of its picture |
 | doc/ | design review and design notes |
