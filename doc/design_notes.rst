@@ -166,7 +166,7 @@ signoff/ptat_core.toml judges the core alone. Its ptat bench is benches/ptat.sp,
    * - ΔVBE error on the extracted core
      - −0.44 % to +0.44 % over tt, slow and fast at 0 and 50 °C
 
-Magic's netlist does not carry the schematic's selft=0, so the extracted npn13G2 run with the kit's default self-heating. At 100 nA this moves ΔVBE by less than 1e-5 %, but the 24 dummies carry no current, and at slow and fast 50 °C the operating point of the ptat bench starts from a singular matrix at a dummy's internal collector node. ngspice resolves it by gmin stepping, and the result equals a run with selft=0 on the dummies. A 140 µs transient with three chopper edges also completes at every corner. The whole-circuit transients have not been run on the extracted core yet.
+Magic's netlist does not carry the schematic's selft=0, so the extracted npn13G2 run with the kit's default self-heating. The extracted core's ΔVBE is within 0.002 % of its schematic's at every corner and temperature. The 24 dummies carry no current, though, and at slow and fast 50 °C the operating point of the ptat bench starts from a singular matrix at a dummy's internal collector node. ngspice resolves it by gmin stepping, and the result equals a run with selft=0 on the dummies. A 140 µs transient of the same circuit with three chopper edges, run outside the sign-off, also completes at every corner. The whole-circuit transients have not been run on the extracted core yet.
 
 The kit's deck found nothing in the first layout. Two failures came up around it.
 
