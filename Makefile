@@ -27,6 +27,6 @@ test: rtl
 .PHONY: convert
 
 # pH 7 on transistors at the typical corner, then its count and mu'
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/pirel.toml convert --corner tt --samples 0 --at ph=7 --at mode=0
 	grep -h "^count\|^mu\|^code_err" build/signoff/pirel.sim.convert/spec/convert/*/run.log
