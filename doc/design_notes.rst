@@ -121,7 +121,7 @@ Driving the CMFB node directly gave about 10° too little margin, because the se
 Drawn PTAT core
 ---------------
 
-The PTAT core is drawn by layout/ptat_core.py, which places and wires every device of ip/ptat_core.spice with KLayout's Python module and writes build/layout/ptat_core.gds (`make layout`). The 25 npn13G2 are the kit's own cells from sg13g2_pr.gds. They abut at 6.3 µm by 6.71 µm, so their substrate rings merge into one grid, and the 5×5 array with the centre device in its middle is surrounded by a ring of 24 dummies with every terminal on VSS. The MOS devices are the kit's KLayout PCells at the schematic's sizes. The PMOS units and their cascodes stand in two rows in the order A B A B R B A B A, so banks A and B share their centroid with the reference. The sink feed lies under the units, with its cascode at the end of the cascode row, and every IB gate is on one poly net that is contacted at the reference cascode's drain. The chopper switches and the inverter sit above the cascodes in the same well, and the centre sink sits above the well, each of its mirror and cascode pairs on one poly sheet. The two 2 pF reservoirs (cap_cmim PCells) fill the top of the core, with their bottom plates joined on Metal5 and taken down to VSS at the guard ring. A p+ guard ring on VSS surrounds the core, and an n+ tie on VDD runs along three sides of the well.
+The PTAT core is drawn by layout/ptat_core.py, which places and wires every device of ip/ptat_core.spice with KLayout's Python module and writes build/layout/ptat_core.gds (``make layout``). The 25 npn13G2 are the kit's own cells from sg13g2_pr.gds. They abut at 6.3 µm by 6.71 µm, so their substrate rings merge into one grid, and the 5×5 array with the centre device in its middle is surrounded by a ring of 24 dummies with every terminal on VSS. The MOS devices are the kit's KLayout PCells at the schematic's sizes. The PMOS units and their cascodes stand in two rows in the order A B A B R B A B A, so banks A and B share their centroid with the reference. The sink feed lies under the units, with its cascode at the end of the cascode row, and every IB gate is on one poly net that is contacted at the reference cascode's drain. The chopper switches and the inverter sit above the cascodes in the same well, and the centre sink sits above the well, each of its mirror and cascode pairs on one poly sheet. The two 2 pF reservoirs (cap_cmim PCells) fill the top of the core, with their bottom plates joined on Metal5 and taken down to VSS at the guard ring. A p+ guard ring on VSS surrounds the core, and an n+ tie on VDD runs along three sides of the well.
 
 .. image:: ptat_core_layout.png
    :width: 400
@@ -178,4 +178,4 @@ The first LVS run stopped because the schematic held ideal elements, the estimat
 The 23-device fault stopped reaching the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once signoff/pirel.toml gave ptat_core its layout, the ptat bench simulated the extracted core, which still held 24 devices, so the fault that drops XQ24 from the schematic read −0.43 % at 0 °C and was no longer caught. Its patch no longer applied either, because the wire loads that it held as context were gone. The patch now also wires one array device of the layout as a dummy, and the fault rebuilds the layout with `make layout` before its run, which brings ΔVBE back to −1.79 % at 0 °C (tt).
+Once signoff/pirel.toml gave ptat_core its layout, the ptat bench simulated the extracted core, which still held 24 devices, so the fault that drops XQ24 from the schematic read −0.43 % at 0 °C and was no longer caught. Its patch no longer applied either, because the wire loads that it held as context were gone. The patch now also wires one array device of the layout as a dummy, and the fault rebuilds the layout with ``make layout`` before its run, which brings ΔVBE back to −1.79 % at 0 °C (tt).
