@@ -8,6 +8,17 @@ build/rtl/pirel_seq_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pirel_seq_cosim -o $@ $(RTL_SOURCES)
 
+PYTHON_EXE ?= python3
+
+.PHONY: layout plot
+
+# The script takes a second, so it runs every time.
+layout:
+	$(PYTHON_EXE) layout/ptat_core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 .PHONY: test
 
 test: rtl
@@ -16,6 +27,6 @@ test: rtl
 .PHONY: convert
 
 # pH 7 on transistors at the typical corner, then its count and mu'
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/pirel.toml convert --corner tt --samples 0 --at ph=7 --at mode=0
 	grep -h "^count\|^mu\|^code_err" build/signoff/pirel.sim.convert/spec/convert/*/run.log
