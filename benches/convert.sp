@@ -143,7 +143,7 @@ let dvbe = dvbeavg*1e3
 let first = tc + 1.5*tclk
 let seqdelay = v(SEQ_PAR)[0]
 wrdata decision.txt v(CLK) v(BS)
-wrdata sampling.txt first seqdelay vsup
+echo "$&first $&seqdelay $&vsup" > sampling.txt
 if tdone > 0
   echo "code_err = $&code_err"
   echo "idd_ua = $&idd"

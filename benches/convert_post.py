@@ -20,8 +20,7 @@ def main():
     # wrdata gives every vector its own scale column
     waves = read_table(folder / "decision.txt", 4)
     time, clock, bs = waves[:, 0], waves[:, 1], waves[:, 3]
-    settings = read_table(folder / "sampling.txt", 6)
-    first, delay, supply = settings[0, 1], settings[0, 3], settings[0, 5]
+    first, delay, supply = read_table(folder / "sampling.txt", 3)[0]
 
     # the sequencer counts BS at the rising edges that open cycles 2 to N + 1
     edges = rising_edges(time, clock, supply / 2)

@@ -23,6 +23,17 @@ Comparator decisions lost at 0.5 V common mode
 
 The comparator was first strobed only in the non-overlap gap after φ1. With the integrator outputs near 0.5 V the StrongARM latch could not resolve an input of tens of mV within that gap, the precharge cleared it, and the SR latch kept the old decision for several cycles. The strobe now runs from the end of early φ1 to the next rising clock edge, so the latch has the whole of φ2 to resolve.
 
+Comparator decision moved at the sampling edge
+----------------------------------------------
+
+The strobe of the fix above ran through the whole of φ2 and ended at the next rising clock edge, where the same signal also started the precharge. By then φ2 had moved the integrator output, often to the other side of zero, and while CKC fell the precharge devices pulled both latch outputs up with the tail still conducting. The side with the now larger input pulled its output down again, the SR latch took that as a decision, and BS flipped within 5 ns after the edge at which the sequencer counts it. At pH 4 and tt this happened in 11 of 128 counted cycles, and a sequencer clocked 6 ns late counted two more.
+
+The comparator now has a strobe and a precharge of its own from clkgen. CKC is high only in the gap after the falling clock edge, from the end of early φ1 to the start of early φ2 (330 ns at the fast corner, 400 ns at tt and 510 ns at the slow corner), while the output still holds the value of the last φ2. PREB (active low) precharges the latch whenever CK, early φ1 or late φ2 is high. The output only moves once late φ2 closes the input-side plates, 140 to 180 ns after early φ2, and the precharge starts at that same edge, long after the tail has turned off. CKC is gated by the released precharge, so the tail cannot turn on before the precharge has let go. A decision now settles about 1 ns after CKC rises (7 to 9 ns after the falling clock edge), and BS is still for the 15 µs around the rising edge.
+
+A first version precharged the latch only in early φ1 and left its nodes undriven through φ2. The run at tt had failed Newton solves at every rising edge plus 0.4 µs, where the precharge started, and this version was dropped.
+
+At the slow corner and pH 7 the latch sometimes does not resolve within the strobe, because the integrator output returns to nearly zero in a limit cycle right after reset. Its decision then falls at the end of the strobe, where early φ2 closes the summing-side plates, or when the precharge forces both outputs high at late φ2. Both come before the input-side plates move any charge, so the count is not affected. The convert bench counts the cycles in which BS is not constant from 100 ns before to 1 µs after the sequencer's sampling edge (decision_flips), and its sequencer is clocked from CLK through an adc_bridge 5 ns late, as a flip-flop behind the logic's clock buffer would be.
+
 Whole-circuit run stopped in the solver
 ---------------------------------------
 

@@ -18,14 +18,19 @@ XM8 OR PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM9 D1 PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM10 D2 PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* set-reset latch, OL low sets BS
-* Minimum static gates, and three inverters so BS drives its wire and the switch logic with a sharp edge.
-XL1 OL QB Q VDD VSS comparator_nand2
-XL2 OR Q QB VDD VSS comparator_nand2
-XL3 QB BSI VDD VSS comparator_inv
-XL4 BSI BSO VDD VSS comparator_inv
-XL5 BSO BS VDD VSS comparator_inv
-XL6 Q QD VDD VSS comparator_inv
+* output inverters, then a NOR set-reset latch where OLB high sets BS
+* Each latch output sees one inverter whatever BS holds. A NAND latch hung directly on OL and OR loaded them by
+* its stored state and gave the comparator 4 to 10 mV of hysteresis.
+XL1 OL OLB VDD VSS comparator_inv
+XL2 OR ORB VDD VSS comparator_inv
+XL3 ORB QB Q VDD VSS comparator_nor2
+XL4 OLB Q QB VDD VSS comparator_nor2
+
+* three inverters, so BS drives its wire and the switch logic with a sharp edge
+XL5 QB BSI VDD VSS comparator_inv
+XL6 BSI BSO VDD VSS comparator_inv
+XL7 BSO BS VDD VSS comparator_inv
+XL8 Q QD VDD VSS comparator_inv
 .ends
 
 .subckt comparator_inv A Y VDD VSS
@@ -33,9 +38,9 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends
 
-.subckt comparator_nand2 A B Y VDD VSS
-XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNA Y A X VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMNB X B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+.subckt comparator_nor2 A B Y VDD VSS
+XMPA X A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMPB Y B X VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends

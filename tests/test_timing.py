@@ -73,7 +73,7 @@ def write_run(folder, flips, first=1.5 * PERIOD, edges=130):
     time = np.arange(0, (edges + 1) * PERIOD, 20e-9)
     clock, bs = square(time), bs_wave(time, flips)
     np.savetxt(folder / "decision.txt", np.column_stack([time, clock, time, bs]))
-    np.savetxt(folder / "sampling.txt", [[0, first, 0, 5e-9, 0, SUPPLY]])
+    np.savetxt(folder / "sampling.txt", [[first, 5e-9, SUPPLY]])
 
 
 def test_post_counts_a_flip(tmp_path):
