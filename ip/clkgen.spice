@@ -32,6 +32,20 @@ XS2 PREB PRE VDD VSS clkgen_inv
 XS3 PRE P2E STROBE VDD VSS clkgen_nor2
 XS4 STROBE STROBEB VDD VSS clkgen_inv
 XS5 STROBEB CKC VDD VSS clkgen_inv
+
+* estimated wire loads, local nets of the phase generator
+* Every gate output gets a few femtofarads of wire. Without them the gates' output nodes hold only junction
+* charge, and a Newton step across a phase edge could throw them, and the comparator's latch with them, far
+* outside the rails.
+XW1 CK VSS cparasitic c=5f
+XW2 CKB VSS cparasitic c=5f
+XW3 P1N VSS cparasitic c=5f
+XW4 P2N VSS cparasitic c=5f
+XW5 P1D VSS cparasitic c=5f
+XW6 P2D VSS cparasitic c=5f
+XW7 PRE VSS cparasitic c=5f
+XW8 STROBE VSS cparasitic c=5f
+XW9 STROBEB VSS cparasitic c=5f
 .ends
 
 .subckt clkgen_inv A Y VDD VSS

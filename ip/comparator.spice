@@ -31,6 +31,19 @@ XL5 QB BSI VDD VSS comparator_inv
 XL6 BSI BSO VDD VSS comparator_inv
 XL7 BSO BS VDD VSS comparator_inv
 XL8 Q QD VDD VSS comparator_inv
+
+* estimated wire loads, local nets of the latch
+XW1 TL VSS cparasitic c=5f
+XW2 D1 VSS cparasitic c=5f
+XW3 D2 VSS cparasitic c=5f
+XW4 OL VSS cparasitic c=5f
+XW5 OR VSS cparasitic c=5f
+XW6 OLB VSS cparasitic c=5f
+XW7 ORB VSS cparasitic c=5f
+XW8 Q VSS cparasitic c=5f
+XW9 QB VSS cparasitic c=5f
+XW10 BSI VSS cparasitic c=5f
+XW11 BSO VSS cparasitic c=5f
 .ends
 
 .subckt comparator_inv A Y VDD VSS

@@ -50,6 +50,17 @@ XG22 RST RSTDB VDD VSS swlogic_inv
 XG23 RSTDB RSTD VDD VSS swlogic_inv
 XG24 CHOP CHOPDB VDD VSS swlogic_inv
 XG25 CHOPDB CHOPD VDD VSS swlogic_inv
+
+* estimated wire loads, local nets between the gates
+XW1 REFB VSS cparasitic c=5f
+XW2 BSB VSS cparasitic c=5f
+XW3 N1 VSS cparasitic c=5f
+XW4 N2 VSS cparasitic c=5f
+XW5 N3 VSS cparasitic c=5f
+XW6 N4 VSS cparasitic c=5f
+XW7 N5 VSS cparasitic c=5f
+XW8 N6 VSS cparasitic c=5f
+XW9 N7 VSS cparasitic c=5f
 .ends
 
 .subckt swlogic_inv A Y VDD VSS
