@@ -10,13 +10,18 @@ build/rtl/pirel_seq_cosim.vvp: $(RTL_SOURCES)
 
 PYTHON_EXE ?= python3
 
-.PHONY: layout plot
+.PHONY: gds layout plot
 
 # The script takes a second, so it runs every time.
-layout:
+gds:
 	$(PYTHON_EXE) layout/ptat_core.py
 
-plot: layout
+# the extracted core that the benches simulate, with the schematic's selft=0 restored
+layout: gds
+	signoff extract -D netlist= signoff/ptat_core.toml ptat_core
+	python3 layout/device_params.py ip/ptat_core.spice build/extracted/ptat_core.spice build/layout/ptat_core.spice
+
+plot: gds
 	$(PYTHON_EXE) layout/plot.py
 
 .PHONY: test

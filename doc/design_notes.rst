@@ -21,18 +21,23 @@ The sink's feed device was first scaled by width (0.43 µm against 2 µm units).
 Comparator decisions lost at 0.5 V common mode
 ----------------------------------------------
 
-The comparator was first strobed only in the non-overlap gap after φ1. With the integrator outputs near 0.5 V the StrongARM latch could not resolve an input of tens of mV within that gap, the precharge cleared it, and the SR latch kept the old decision for several cycles. The strobe now runs from the end of early φ1 to the next rising clock edge, so the latch has the whole of φ2 to resolve.
+The comparator was first strobed only in the non-overlap gap after φ1. With the integrator outputs near 0.5 V the StrongARM latch could not resolve an input of tens of mV within that gap, the precharge cleared it, and the SR latch kept the old decision for several cycles. The strobe was then run from the end of early φ1 to the next rising clock edge, so that the latch had the whole of φ2 to resolve. That strobe made the race of the next note, and the strobe is now back in the gap. The strobe bench resolves ±100 µV in under 2 ns within the gap at every corner, so the decisions of the first version were not lost for lack of time. Their cause was not isolated then, and the two faults found since (the latch's hysteresis and the latch flipped by a Newton step, both below) fit what was seen.
 
 Comparator decision moved at the sampling edge
 ----------------------------------------------
 
 The strobe of the fix above ran through the whole of φ2 and ended at the next rising clock edge, where the same signal also started the precharge. By then φ2 had moved the integrator output, often to the other side of zero, and while CKC fell the precharge devices pulled both latch outputs up with the tail still conducting. The side with the now larger input pulled its output down again, the SR latch took that as a decision, and BS flipped within 5 ns after the edge at which the sequencer counts it. At pH 4 and tt this happened in 11 of 128 counted cycles, and a sequencer clocked 6 ns late counted two more.
 
-The comparator now has a strobe and a precharge of its own from clkgen. CKC is high only in the gap after the falling clock edge, from the end of early φ1 to the start of early φ2 (330 ns at the fast corner, 400 ns at tt and 510 ns at the slow corner), while the output still holds the value of the last φ2. PREB (active low) precharges the latch whenever CK, early φ1 or late φ2 is high. The output only moves once late φ2 closes the input-side plates, 140 to 180 ns after early φ2, and the precharge starts at that same edge, long after the tail has turned off. CKC is gated by the released precharge, so the tail cannot turn on before the precharge has let go. A decision now settles about 1 ns after CKC rises (7 to 9 ns after the falling clock edge), and BS is still for the 15 µs around the rising edge.
+The comparator now has a strobe and a precharge of its own from clkgen. CKC is high only in the gap after the falling clock edge, from the end of early φ1 to the start of early φ2 (330 ns at the fast corner, 400 ns at tt and 510 ns at the slow corner), while the output still holds the value of the last φ2. PREB (active low) precharges the latch whenever CK, early φ1 or late φ2 is high. The output only moves once late φ2 closes the input-side plates, 140 to 180 ns after early φ2, and the precharge starts at that same edge, long after the tail has turned off. CKC is gated by the released precharge, so the tail cannot turn on before the precharge has let go. A decision now settles within 2 ns after CKC rises (7 to 9 ns after the falling clock edge), and BS then holds until the next falling edge, so it is still for more than 14 µs on either side of the rising edge at which it is counted.
 
 A first version precharged the latch only in early φ1 and left its nodes undriven through φ2. The run at tt had failed Newton solves at every rising edge plus 0.4 µs, where the precharge started, and this version was dropped.
 
 At the slow corner and pH 7 the latch sometimes does not resolve within the strobe, because the integrator output returns to nearly zero in a limit cycle right after reset. Its decision then falls at the end of the strobe, where early φ2 closes the summing-side plates, or when the precharge forces both outputs high at late φ2. Both come before the input-side plates move any charge, so the count is not affected. The convert bench counts the cycles in which BS is not constant from 100 ns before to 1 µs after the sequencer's sampling edge (decision_flips), and its sequencer is clocked from CLK through an adc_bridge 5 ns late, as a flip-flop behind the logic's clock buffer would be.
+
+The strobe bench (benches/strobe.sp) found two more faults in the comparator.
+
+- The NAND set-reset latch hung directly on the StrongARM outputs loaded them by its stored state, so the outputs started each evaluation a few millivolts apart in the direction of the last decision. The comparator repeated its last decision for inputs up to 7 to 8 mV at tt (4 to 6 mV slow, 8 to 10 mV fast). Each output now drives one inverter, and the inverters drive a NOR set-reset latch, which gives equal loads whatever BS holds. The bench's decision_errors went from 2 to 0 at every corner.
+- The first whole-circuit runs with the new strobe had decision_flips of 2 at tt and up to 27 on mismatch seed 2, every flip 0.4 µs after a rising edge, where early φ1 rises. A run with the diagnostic OSDI build showed a Newton step of 1.9 ns across that edge throwing P1E's driver to 16 V, then the strobe and CKC nodes to 10 to 16 V and the set-reset latch's nodes to 62 V, from where the solve converged on the latch's other state. No physical path exists there, since CK holds both comparator clocks low. The gates' output nodes held only junction charge, so nothing held them within one step. With 5 fF of estimated wire load on every local net of clkgen, swlogic and the comparator, the same seed ran 16 cycles with no flip against three without the loads, at 6 % more Newton iterations.
 
 Whole-circuit run stopped in the solver
 ---------------------------------------
@@ -92,6 +97,38 @@ The first round of trials, before the diagnosis, each on one pH 7 run and each o
 - for diagnosis only, every rhigh replaced by an ideal resistor, and a copy of the npn13G2 card with its series resistances set to zero. Both still stopped at the centre HBT.
 
 A run of the clock generator, the switch logic and the comparator alone, with bench sources for everything else, also stopped, at node CK of the clock generator after 40 cycles at reltol 1e-3. It ran through 131 cycles with reltol 1e-4 (394 s) or with a charge tolerance of 1e-16 C (329 s), which puts the cause in the time-step control at the clock edges rather than in one block.
+
+Conversion time
+---------------
+
+A 128-cycle conversion takes 16 to 22 minutes of one core, against the 10 minutes set for it, and CI runs twelve of them. Nearly all of it is PSP evaluation. With the diagnostic build timing each call, the kit's PSP model took 55 s of a 53 s run (the timer's own cost included) and the R3 resistors 1.4 s, over 8.6 million PSP calls at about 6.5 µs each. The converter has about 350 MOS devices, and a steady-state cycle takes about 4,100 Newton iterations. Binned by time within the cycle, a quarter of them go to the two clock edges (the first 50 ns), 40 % to the four late-phase edges about 0.2 and 0.55 µs after each clock edge, where P1 and P2 ramp through the switch logic, 15 % to the steps of at most 0.1 µs in the quiet 14 µs of each half cycle, and the rest to the early-phase edges and the settling.
+
+Each trial below ran 15 cycles of pH 7 at tt (12 after the three reset cycles) with the diagnostic build, with CPU seconds against the kept deck's 128 s. The first two ran on the first version of the new strobe (precharge in early φ1 only), whose own run took 142 s, and the others on the strobe as built, before the NOR latch and the wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - setting
+     - result
+   * - breakpoints every 0.1 µs for 1.2 µs after each edge and over the first three cycles, steps up to 1 µs elsewhere
+     - 124 s, then stopped at cycle 11 at the early-φ1 edge. The breakpoints saved the quiet steps but each restarted the integration at first order with a short step, which cost nearly as many points inside the windows.
+   * - the same, with clock edges of five 2 ns segments
+     - 146 s, more points than with ten 1 ns segments
+   * - clock edges of 1 ns in two segments
+     - 137 s, 6 % fewer points but more rejected ones
+   * - a pacer (an isolated 1 pF capacitor on a sine that is switched on for 1.2 µs after each edge), steps up to 2 µs elsewhere
+     - 132 s, 15 % fewer accepted points but 27 % more rejected ones
+   * - the pacer with 1 ns clock edges
+     - 121 s, with a run of failed solves at a P2 edge that recovered
+   * - charge tolerance 1e-15 C instead of 1e-16 C
+     - stopped at cycle 13.5 at tt and at cycle 5.5 at the slow corner
+   * - charge tolerance 3e-16 C
+     - 141 s
+   * - charge tolerance 1e-15 C with 20 fF on the switch drives
+     - 109 s and completed, with two failed solves
+
+None of these halves the time, and the ones that gain most lose robustness, which the conversion rows need more. The kept deck is unchanged. Halving the time would take half the PSP devices or half the Newton iterations, and neither the deck's tolerances nor its time steps reach that without runs that stop. The figure stays open in signoff/pending.
 
 PTAT core cascode bias and reservoirs
 -------------------------------------

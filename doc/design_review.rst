@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, and R10 to R14 come from the review of the first whole circuit. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
+The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, and R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ The plan was reviewed against the specification before any design work, and the 
    * - R11
      - The comparator's decision can flip within 5 ns after the edge at which the sequencer samples BS, and the count moved by 2 with 6 ns of clock delay.
      - blocks a row, verification gap
-     - Not fixed yet. The comparator's timing is to be redesigned so that BS is still from well before to well after the sampling edge, and the bench's sequencer is to be clocked from CLK with a real delay.
-     - Not built yet. The convert bench's decision_flips figure and its project row come with the comparator's redesign.
+     - The comparator has its own strobe and precharge from clkgen. CKC is high only in the gap from the end of early φ1 to the start of early φ2, while the output holds, and the precharge starts at late φ2, after the tail is off (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench clocks the sequencer from CLK through an adc_bridge 5 ns late.
+     - decision_timing (temperature conversion at all three corners) and decision_timing_ph (pH 4, 7 and 10 at tt), each holding the convert bench's decision_flips at 0, with tests/test_timing.py on synthetic BS waveforms.
    * - R12
      - One 128-cycle conversion took 17 to 18 minutes of one core, against 10.
      - misses a budget
-     - Not met yet. The runs with the settings of R10 take 16 to 20 minutes of one core each (README). Most of it is device evaluation: about 1.6 ms a Newton iteration, about 4 iterations an accepted point and some 900 accepted points a cycle, and the matrix load took 88 % of a diagnostic run.
-     - The README's measured figure, and CI's own time (37 minutes on 8 cores, against 30).
+     - Not met. Nearly all of the time is PSP evaluation, about 350 devices at some 4,100 Newton iterations a cycle. Eight deck settings were tried (Design notes, 'Conversion time'), and those that gained most made runs stop, so the deck is unchanged.
+     - The README's measured CPU time of one conversion and CI's own time, both open in signoff/pending.
    * - R13
      - After a stopped run ngspice segfaulted as the agreement bench quit the cosimulation, so CI showed the exit code instead of the solver's message.
      - hides a cause
@@ -82,3 +82,33 @@ The plan was reviewed against the specification before any design work, and the 
      - bench hazard
      - The clock stays low until the supply has settled, and the references, bias current and trim levels follow the supply as it ramps.
      - The convert deck as read.
+   * - R15
+     - An input within the comparator's resolution leaves both latch outputs partly low when the tail turns off, so the set-reset latch sits with both outputs low and BS settles only when the precharge pulls both inputs back at late φ2.
+     - hazard
+     - BS gates only late-φ2 switches on the input-side plates (swlogic), so the charge follows the final BS, and decision_flips ties that final BS to the counted bit. The design notes give this behaviour instead of a latch that simply keeps its old state.
+     - decision_timing and decision_timing_ph, and every conversion row.
+   * - R16
+     - decision_flips looks only at the rising edge, so it misses late settling within φ2 and an overlap of the strobe and the precharge.
+     - verification gap
+     - The strobe bench measures the overlap, the decision time and the slack to the end of the strobe at every corner.
+     - strobe_timing (precharge_overlap_ns at most 0) and strobe_resolve (resolve_slack_ns at least 0).
+   * - R17
+     - No bench measured the non-overlap gaps, the strobe window or the comparator's decision, so the plan's gap of 100 ns at the fast corner was held nowhere, and the crossings had no shortest bench for clkgen and the comparator.
+     - verification gap
+     - benches/strobe.sp runs clkgen, the switch logic and the comparator alone over nine cycles with inputs of ±10 µV to ±10 mV at 0.5 V common mode.
+     - phase_gap (gap_min_ns at least 100) and strobe_decisions (decision_errors at most 0) at every corner, and the strobe bench at the crossings.
+   * - R18
+     - At the opening of the strobe, PREB rising through a three-input NOR and CKC rising through its own gates raced, so the tail could turn on while the precharge still held.
+     - hazard
+     - CKC is made from the released precharge (NOR of NOT PREB and P2E, then two inverters), so it cannot rise before PREB.
+     - strobe_timing, and the strobe bench's precharge_lead_ns (0.2 to 0.4 ns).
+   * - R19
+     - decision_flips had no tests of its own.
+     - verification gap
+     - Synthetic BS waveforms with flips inside and outside the window, a glitch, the window's limits, a missing waveform and a short run.
+     - tests/test_timing.py.
+   * - R20
+     - CHOP and the release of INT_RST reach the macro about 5 ns after CLK rises, while late φ2 is still closed, not in φ1. If early φ2 is also still closed, the change costs at most 2·(C_in + C_bg)·Vos of charge, about 0.05 count in pH mode and 0.1 count in temperature mode with 3 mV of offset.
+     - costs margin
+     - None. The error is a tenth of a count at most and the next decision comes 15 µs later.
+     - The conversion rows, which hold with it.
