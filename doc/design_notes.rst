@@ -214,7 +214,9 @@ signoff/ptat_core.toml judges the core alone. Its ptat bench is benches/ptat.sp,
    * - ΔVBE error on the extracted core
      - −0.44 % to +0.44 % over tt, slow and fast at 0 and 50 °C
 
-Magic's netlist does not carry the schematic's selft=0, so the extracted npn13G2 run with the kit's default self-heating. The extracted core's ΔVBE is within 0.002 % of its schematic's at every corner and temperature. The 24 dummies carry no current, though, and at slow and fast 50 °C the operating point of the ptat bench starts from a singular matrix at a dummy's internal collector node. ngspice resolves it by gmin stepping, and the result equals a run with selft=0 on the dummies. A 140 µs transient of the same circuit with three chopper edges, run outside the sign-off, also completes at every corner. The whole-circuit transients have not been run on the extracted core yet.
+Magic's netlist does not carry the schematic's selft=0, so its npn13G2 run with the kit's default self-heating. The ptat bench is unaffected (within 0.002 % of the schematic, and the dummies' singular start is resolved by gmin stepping), but the whole-circuit transients are not. In the first sign-off run on the extracted core, eight of the twelve conversions stopped with 'timestep too small' (one completed and three were ended by hand while still running), seven of them at a P2 edge, each naming an array dummy (X56) or the centre device. Rerun to the same times with selft=0 added to every extracted npn13G2, the runs at pH 4 on tt and on mismatch seed 2 went past their stops (382 µs and 61 µs), while copies without it stopped again at exactly those times. We take it that a failed Newton solve at a phase edge, which the deck otherwise survives, is retried from an iterate that puts the devices' thermal nodes far off. The diagnostic build cannot show this, because the HBT model is built into ngspice.
+
+So ``make layout`` takes the netlist that ``signoff extract`` writes and gives every npn13G2 in it the parameters that every npn13G2 of the schematic carries (layout/device_params.py, so selft=0). Both configurations simulate that netlist through their `extracted` key. The extraction itself runs with that key emptied (``-D netlist=``), so that it does not wait for the file that it makes. signoff still compares the netlist with the schematic and runs its own LVS on the GDS.
 
 The kit's deck found nothing in the first layout. Two failures came up around it.
 
