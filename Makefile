@@ -19,3 +19,9 @@ test: rtl
 convert: rtl
 	signoff sim signoff/pirel.toml convert --corner tt --samples 0 --at ph=7 --at mode=0
 	grep -h "^count\|^mu\|^code_err" build/signoff/pirel.sim.convert/spec/convert/*/run.log
+
+.PHONY: crossings
+
+# block benches at the crossings of the supply and temperature ranges, and two conversions, into doc/crossings.rst
+crossings: rtl
+	python3 benches/crossings.py
