@@ -135,14 +135,18 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def read_run(run, folder):
-    """Figures and, for a run that stopped, the first failure in its logs."""
+def read_run(run, folder, expected=(), said=""):
+    """Figures and, for a run that stopped, the first failure in its logs.
+
+    A run that signoff ends at its time limit leaves no failure in its own log, so a run that lacks an
+    expected figure takes signoff's line about it and the last line of its log.
+    """
     if folder is None:
-        run.stop = "signoff made no run folder"
+        run.stop = "signoff made no run folder" + (f" and says: {said}" if said else "")
         return
     logs = [folder / name for name in FIGURE_LOGS if (folder / name).is_file()]
     if not logs:
-        run.stop = f"no log in {shown(folder)}"
+        run.stop = f"no log in {shown(folder)}" + (f", and signoff says: {said}" if said else "")
         return
     for log in logs:
         text = log.read_text(errors="replace")
@@ -154,6 +158,22 @@ def read_run(run, folder):
             run.figures |= read_figures(text)
         except SimulationError as error:
             run.stop = run.stop or f"{shown(log)}: {error}"
+
+    missing = [name for name in expected if name not in run.figures]
+    if missing and not run.stop:
+        last = [line.strip() for line in logs[0].read_text(errors="replace").splitlines() if line.strip()]
+        run.stop = f"it printed no {', '.join(missing)}. signoff said \"{said or 'nothing'}\""
+        if last:
+            run.stop += f", and {logs[0].name} ends with \"{last[-1]}\""
+        run.stop += "."
+
+
+def signoff_says(output, bench, crossing):
+    """What signoff printed about one bench at one corner."""
+    for line in output.splitlines():
+        if line.startswith(f"{bench} {crossing}") and ": " in line:
+            return line.partition(": ")[2].strip()
+    return ""
 
 
 def run_folder(out, bench, corner):
@@ -209,38 +229,42 @@ def start_conversions():
     return process, watch, command
 
 
-def run_blocks(corner, cores):
+def run_blocks(corner, cores, rows):
     out = OUT / corner["name"]
     # The ptat row sweeps 0 and 50 degC at every corner, so the crossing's own temperature is given here.
     at = {"temp": corner["temp"]}
     command = sim_command(BLOCK_BENCHES, [corner["name"]], out, cores, at)
-    with open(OUT / f"{corner['name']}.log", "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (OUT / f"{corner['name']}.log").write_text(done.stdout)
 
     runs = []
     for bench in BLOCK_BENCHES:
         run = Run(corner["name"], bench, command, returncode=done.returncode)
-        read_run(run, run_folder(out, bench, corner["name"]))
+        expected = expected_figures(rows, bench, run.params)
+        said = signoff_says(done.stdout, bench, corner["name"])
+        read_run(run, run_folder(out, bench, corner["name"]), expected, said)
         runs.append(run)
     return runs
 
 
-def run_all(corners):
+def run_all(corners, rows):
     OUT.mkdir(parents=True, exist_ok=True)
     conversions, watch, convert_command = start_conversions()
 
     runs = []
     for corner in corners:
         busy = conversions.poll() is None
-        runs += run_blocks(corner, CORES - len(CONVERSION_CORNERS) if busy else CORES)
+        runs += run_blocks(corner, CORES - len(CONVERSION_CORNERS) if busy else CORES, rows)
 
     returncode = conversions.wait()
     watch.sample()
     watch.finished.set()
+    output = (OUT / "convert.log").read_text(errors="replace")
     for name in CONVERSION_CORNERS:
         run = Run(name, "convert", convert_command, dict(CONVERSION), returncode)
         folder = run_folder(OUT / "convert", "convert", name)
-        read_run(run, folder)
+        expected = expected_figures(rows, "convert", run.params)
+        read_run(run, folder, expected, signoff_says(output, "convert", name))
         if folder is not None and folder.name in watch.seconds:
             run.cpu_seconds = watch.seconds[folder.name]
         runs.append(run)
@@ -250,7 +274,10 @@ def run_all(corners):
 # Report
 
 def number(value):
-    return "missing" if value is None else f"{value:.6g}"
+    if value is None:
+        return "missing"
+    # drop the float residue of an exact count (code_err of -1.4e-14), and the sign of zero with it
+    return f"{round(value, 9) + 0.0:.6g}"
 
 
 def limit_text(row):
@@ -307,7 +334,11 @@ def write_doc(corners, runs, rows, no_corners):
     lines += [
         "",
         f"Of {len(judged)} judged figures, {len(judged) - len(failed)} pass and {len(failed)} fail. "
-        + (f"{len(stopped)} runs stopped or left a failure in their logs." if stopped else "Every run reached its end."),
+        + (
+            f"{len(stopped)} {'run' if len(stopped) == 1 else 'runs'} stopped or left a failure in the logs."
+            if stopped
+            else "Every run reached its end."
+        ),
         "",
     ]
 
@@ -385,8 +416,9 @@ def main():
         benches = tomllib.load(handle)["bench"]
     no_corners = {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
 
-    runs = run_all(corners)
-    clean = write_doc(corners, runs, load_rows(), no_corners)
+    rows = load_rows()
+    runs = run_all(corners, rows)
+    clean = write_doc(corners, runs, rows, no_corners)
     print(f"crossings: wrote {DOC.relative_to(ROOT)}, {'every figure passes' if clean else 'with failures'}")
     return 0 if clean else 1
 

@@ -81,3 +81,18 @@ def test_run_without_a_folder_fails():
     crossings.read_run(run, None)
     assert run.stop
     assert not any(verdict.passed for verdict in crossings.verdicts_for(run, [FLOOR]))
+
+
+def test_run_ended_by_signoff_takes_its_word(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    output = (
+        "ptat slow_cold temp=0.0: dvbe_err_pct=-0.4\n"
+        "ota slow_cold temp=0.0: ngspice had not finished after 30 minutes\n"
+    )
+    said = crossings.signoff_says(output, "ota", "slow_cold")
+    assert said == "ngspice had not finished after 30 minutes"
+
+    run = crossings.Run("slow_cold", "ota", [])
+    crossings.read_run(run, tmp_path, ["pm_deg"], said)
+    assert "30 minutes" in run.stop
+    assert "Transient op started" in run.stop

@@ -75,7 +75,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `bash .ci/run` | installs what CI uses, builds the RTL, runs the tests (`make test`), runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
-| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (about 40 minutes on three cores, outside CI) |
+| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (50 minutes on three cores in the recorded run, outside CI) |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
 
