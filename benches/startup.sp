@@ -1,8 +1,9 @@
 Converter core start-up from a VDD ramp with the clock running
 
 * Shunt the nodes held only by capacitors so the starting point exists.
-* 1e12 Ohm leaks under 1 pA.
-.options rshunt=1e12
+* 1e12 Ohm leaks under 1 pA. The charge tolerance is scaled to the circuit's femtocoulomb charges, as in the
+* convert deck, because with the default the transient stopped at a clock edge at ss with fast passives.
+.options rshunt=1e12 chgtol=1e-16
 
 .param tper={1/32768} tramp=10u
 .param dvbe=0.0822 vbe=0.70 fecm=0.65

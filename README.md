@@ -76,6 +76,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `make layout` | writes the PTAT core's GDS to build/layout/ptat_core.gds |
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
+| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (50 minutes on three cores in the recorded run, outside CI) |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
 
