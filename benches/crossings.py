@@ -1,7 +1,8 @@
 """Block benches and whole conversions at the crossings of the specification's ranges."""
 
-import math
+import argparse
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -16,120 +17,175 @@ from pirel.logs import SimulationError, check_log, read_figures  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 PROJECT = ROOT / "signoff" / "pirel.toml"
-LIMITS = ROOT / "signoff" / "pirel.limits.toml"
+ROW_FILES = (ROOT / "signoff" / "pirel.limits.toml", PROJECT)
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
 CORES = 3
-BLOCK_BENCHES = ("dac", "ptat", "ota", "startup", "trim")
+BLOCK_BENCHES = ("dac", "ptat", "ota", "startup", "strobe", "trim")
 CONVERSION_CORNERS = ("slow_cold", "fast_hot_low_supply")
 CONVERSION = {"ph": 7, "mode": 0}
+CONVERSION_FIGURES = ("count", "code_err", "idd_ua", "decision_flips")
 FIGURE_LOGS = ("run.log", "post.log", "command.log")
+CPU_FILE = "cpu_minutes.txt"
+CPU_POLL_SECONDS = 5
+NOT_JUDGED = "not judged: a mismatch row, run here on the nominal part only"
 OTHER_BLOCKS = {
-    "comparator, integrator, clock generator and switch logic": "they have no bench of their own. They run in "
-    "the startup bench at every crossing and in the whole conversions at the first two",
+    "integrator": "it has no bench of its own. It runs in the startup bench at every crossing and in the whole "
+    "conversions at the first two",
+    "switch logic": "the strobe bench holds it only as a load on the phases and reads none of its outputs. The "
+    "integrator's switches that it drives run in the startup bench at every crossing and in the whole conversions "
+    "at the first two",
     "agree": "it converts pH 4 on the whole circuit, and the convert runs at the first two crossings already "
     "cover that circuit",
 }
-CPU_POLL_SECONDS = 5
+
+EXIT_LINE = re.compile(r"signoff exited with (-?\d+)")
+CELL_BREAK = re.compile(r"(?<!\\)\|")
+RULE_LINE = re.compile(r"\|(\s*:?-+:?\s*\|)+")
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    text: str
+    unit: str
+    mismatch: bool
 
 
 @dataclass
 class Run:
     crossing: str
     bench: str
-    command: list
-    params: dict = field(default_factory=dict)
-    returncode: int = None
     figures: dict = field(default_factory=dict)
     stop: str = ""
-    cpu_seconds: float = None
 
 
 @dataclass
-class Verdict:
+class Call:
+    log: Path
+    kept: bool = False
+    command: str = ""
+    returncode: int = None
+    output: str = ""
+
+
+@dataclass
+class Result:
     bench: str
-    figure: str
-    value: float
-    row: dict
-    passed: bool
-    note: str = ""
+    row: str
+    value: str
+    status: str
+    kind: str
+    limit: str = ""
+    where: str = ""
 
 
-# Limits
+# Rows
 
-def load_rows():
-    """Locked rows, and the project's own from its configuration, that judge a figure."""
+def load_rows(paths=ROW_FILES):
+    """Every row of the sign-off, as signoff's table names it. The limits are left to signoff."""
     rows = []
-    for path, source in ((LIMITS, "locked"), (PROJECT, "project")):
+    for path in paths:
         with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                if not row.get("stretch"):
-                    rows.append(dict(row, source=source))
+            for entry in tomllib.load(handle).get("spec", []):
+                bench, _, figure = entry["figure"].partition(".")
+                text = entry.get("about") or entry["name"]
+                rows.append(Row(entry["name"], bench, figure, text, entry.get("unit", ""), bool(entry.get("samples"))))
     return rows
 
 
-def rows_for(rows, bench, figure, params):
-    """Rows of BENCH.FIGURE whose swept parameters include this run's."""
-    chosen = []
-    for row in rows:
-        if row["figure"] != f"{bench}.{figure}":
+# signoff's table
+
+def cells(line):
+    return [cell.strip().replace("\\|", "|") for cell in CELL_BREAK.split(line[1:-1])]
+
+
+def read_table(path):
+    """Lines of a spec/table.md as dictionaries keyed by its header."""
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("|"):
+        raise SimulationError(f"{shown(path)} holds no table")
+    header = cells(lines[0])
+    if "Row" not in header or "Status" not in header:
+        raise SimulationError(f"{shown(path)} has no Row or no Status column")
+
+    entries = []
+    for line in lines[1:]:
+        if RULE_LINE.fullmatch(line):
             continue
-        sweep = row.get("at", {})
-        if all(params[name] in _as_list(sweep[name]) for name in params if name in sweep):
-            chosen.append(row)
-    return chosen
+        values = cells(line) if line.startswith("|") and line.endswith("|") else []
+        if len(values) != len(header):
+            raise SimulationError(f"{shown(path)}: a line has {len(values)} cells for {len(header)} columns: {line!r}")
+        entries.append(dict(zip(header, values)))
+    return entries
 
 
-def _as_list(value):
-    return value if isinstance(value, list) else [value]
+def table_entries(folder):
+    """The table's lines, or why there is none."""
+    path = folder / "spec" / "table.md"
+    if not folder.is_dir():
+        return None, f"there is no run folder {shown(folder)}"
+    if not path.is_file():
+        return None, f"signoff wrote no {shown(path)}"
+    try:
+        return read_table(path), ""
+    except (OSError, SimulationError) as error:
+        return None, str(error)
 
 
-def judge(bench, figure, value, row):
-    low, high = row.get("min"), row.get("max")
-    if value is None:
-        return Verdict(bench, figure, None, row, False, "missing")
-    if not math.isfinite(value):
-        return Verdict(bench, figure, value, row, False, "not a number")
-    if low is not None and value < low:
-        return Verdict(bench, figure, value, row, False)
-    if high is not None and value > high:
-        return Verdict(bench, figure, value, row, False)
-    # signoff holds a figure that meets a lone max only by being negative as failed, and so do we
-    if low is None and high is not None and value < 0:
-        return Verdict(bench, figure, value, row, False, "negative under a lone maximum")
-    return Verdict(bench, figure, value, row, True)
+def is_met(status):
+    return status == "met" or status.startswith("met ")
 
 
-def expected_figures(rows, bench, params):
-    names = []
-    for row in rows:
-        prefix, _, name = row["figure"].partition(".")
-        if prefix == bench and name not in names and rows_for([row], bench, name, params):
-            names.append(name)
-    return names
+def results_for(rows, benches, folder, runs):
+    """signoff's status for each row of these benches, and the figures of the mismatch rows it leaves out.
+
+    A mismatch row is only in the table of a run with samples, and then signoff's status stands for it too.
+    """
+    entries, trouble = table_entries(folder)
+    left = list(entries or [])
+    results = []
+    for bench in benches:
+        for row in (row for row in rows if row.bench == bench):
+            entry = next((entry for entry in left if entry["Row"] == row.text), None)
+            if entry is not None:
+                left.remove(entry)
+                results.append(from_entry(bench, row.name, entry))
+            elif row.mismatch:
+                value = figure_text(runs.get(bench, []), row)
+                results.append(Result(bench, row.name, value, NOT_JUDGED, "not judged"))
+            elif entries is None:
+                results.append(Result(bench, row.name, "none", f"no verdict: {trouble}", "failed"))
+            else:
+                status = "no verdict: signoff's table has no row for it"
+                results.append(Result(bench, row.name, "none", status, "failed"))
+
+    # rows of signoff's table that the configuration files do not name
+    results += [from_entry("unknown", entry["Row"], entry) for entry in left]
+    return results
 
 
-def verdicts_for(run, rows):
-    verdicts = []
-    for name in expected_figures(rows, run.bench, run.params):
-        for row in rows_for(rows, run.bench, name, run.params):
-            verdict = judge(run.bench, name, run.figures.get(name), row)
-            # A figure printed before the log's failure is not trusted.
-            if run.stop and verdict.passed:
-                verdict.passed, verdict.note = False, "its run failed"
-            verdicts.append(verdict)
-    return verdicts
+def from_entry(bench, name, entry):
+    status = entry["Status"] or "no verdict: signoff's table gives no status"
+    worst = entry.get("Worst", "")
+    value = f"{worst} {entry.get('Unit', '')}".strip() if worst else "none"
+    return Result(bench, name, value, status, "met" if is_met(status) else "failed", entry.get("Limit", ""),
+                  entry.get("Where", ""))
 
 
-# Runs
+def figure_text(runs, row):
+    texts = []
+    for run in runs:
+        value = run.figures.get(row.figure)
+        text = number(value) + (f" {row.unit}" if row.unit and value is not None else "")
+        texts.append(text + (f" at {run.crossing}" if len(runs) > 1 else ""))
+    return ", ".join(texts) or "none"
 
-def sim_command(benches, corners, out, cores, at):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0"]
-    for name, value in at.items():
-        command += ["--at", f"{name}={value}"]
-    return command + ["-j", str(cores), "--out", str(out.relative_to(ROOT))]
 
+# Logs
 
 def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
@@ -181,6 +237,63 @@ def run_folder(out, bench, corner):
     return folders[0] if len(folders) == 1 else None
 
 
+def read_call(name):
+    """signoff's output for one call, with the command and exit status that a run here adds around it."""
+    call = Call(OUT / f"{name}.log")
+    if not call.log.is_file():
+        return call
+    lines = call.log.read_text(errors="replace").splitlines()
+    call.kept = True
+    if lines and lines[0].startswith("$ "):
+        call.command = lines.pop(0)[2:]
+    if lines and (match := EXIT_LINE.fullmatch(lines[-1].strip())):
+        call.returncode = int(match.group(1))
+        lines.pop()
+    call.output = "\n".join(lines)
+    return call
+
+
+def read_bench(out, bench, crossing, rows, call):
+    run = Run(crossing, bench)
+    expected = list(dict.fromkeys(row.figure for row in rows if row.bench == bench))
+    read_run(run, run_folder(out, bench, crossing), expected, signoff_says(call.output, bench, crossing))
+    return run
+
+
+def read_cpu_minutes(folder):
+    path = folder / CPU_FILE
+    if not path.is_file():
+        return {}
+    minutes = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2:
+            minutes[fields[0]] = fields[1]
+    return minutes
+
+
+# Runs
+
+def sim_command(benches, corners, out, cores, at):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0"]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    return command + ["-j", str(cores), "--out", str(out.relative_to(ROOT))]
+
+
+def start_call(name, command):
+    with open(OUT / f"{name}.log", "w") as log:
+        log.write(f"$ {' '.join(command)}\n")
+        log.flush()
+        return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_call(name, process):
+    returncode = process.wait()
+    with open(OUT / f"{name}.log", "a") as log:
+        log.write(f"signoff exited with {returncode}\n")
+
+
 class CpuWatch(threading.Thread):
     """CPU time of each ngspice run under a folder, read from /proc while it runs.
 
@@ -219,75 +332,41 @@ class CpuWatch(threading.Thread):
             self.sample()
 
 
-def start_conversions():
+def run_all(corners):
+    OUT.mkdir(parents=True, exist_ok=True)
     out = OUT / "convert"
-    command = sim_command(["convert"], CONVERSION_CORNERS, out, len(CONVERSION_CORNERS), CONVERSION)
-    with open(OUT / "convert.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    conversions = start_call("convert", sim_command(["convert"], CONVERSION_CORNERS, out, len(CONVERSION_CORNERS),
+                                                    CONVERSION))
     watch = CpuWatch(out)
     watch.start()
-    return process, watch, command
 
-
-def run_blocks(corner, cores, rows):
-    out = OUT / corner["name"]
-    # The ptat row sweeps 0 and 50 degC at every corner, so the crossing's own temperature is given here.
-    at = {"temp": corner["temp"]}
-    command = sim_command(BLOCK_BENCHES, [corner["name"]], out, cores, at)
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (OUT / f"{corner['name']}.log").write_text(done.stdout)
-
-    runs = []
-    for bench in BLOCK_BENCHES:
-        run = Run(corner["name"], bench, command, returncode=done.returncode)
-        expected = expected_figures(rows, bench, run.params)
-        said = signoff_says(done.stdout, bench, corner["name"])
-        read_run(run, run_folder(out, bench, corner["name"]), expected, said)
-        runs.append(run)
-    return runs
-
-
-def run_all(corners, rows):
-    OUT.mkdir(parents=True, exist_ok=True)
-    conversions, watch, convert_command = start_conversions()
-
-    runs = []
     for corner in corners:
-        busy = conversions.poll() is None
-        runs += run_blocks(corner, CORES - len(CONVERSION_CORNERS) if busy else CORES, rows)
+        cores = CORES - len(CONVERSION_CORNERS) if conversions.poll() is None else CORES
+        # The ptat row sweeps 0 and 50 degC at every corner, so the crossing's own temperature is given here.
+        command = sim_command(BLOCK_BENCHES, [corner["name"]], OUT / corner["name"], cores, {"temp": corner["temp"]})
+        finish_call(corner["name"], start_call(corner["name"], command))
 
-    returncode = conversions.wait()
+    finish_call("convert", conversions)
     watch.sample()
     watch.finished.set()
-    output = (OUT / "convert.log").read_text(errors="replace")
+
+    # signoff empties its folder at the start of a run, so the times are written after it
+    lines = []
     for name in CONVERSION_CORNERS:
-        run = Run(name, "convert", convert_command, dict(CONVERSION), returncode)
-        folder = run_folder(OUT / "convert", "convert", name)
-        expected = expected_figures(rows, "convert", run.params)
-        read_run(run, folder, expected, signoff_says(output, "convert", name))
+        folder = run_folder(out, "convert", name)
         if folder is not None and folder.name in watch.seconds:
-            run.cpu_seconds = watch.seconds[folder.name]
-        runs.append(run)
-    return runs
+            lines.append(f"{name} {watch.seconds[folder.name] / 60:.1f}\n")
+    if lines and out.is_dir():
+        (out / CPU_FILE).write_text("".join(lines))
 
 
 # Report
 
 def number(value):
     if value is None:
-        return "missing"
+        return "none"
     # drop the float residue of an exact count (code_err of -1.4e-14), and the sign of zero with it
     return f"{round(value, 9) + 0.0:.6g}"
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
-    if low is not None:
-        return f"at least {low:g}{unit}"
-    return f"at most {high:g}{unit}"
 
 
 def table(header, lines):
@@ -303,13 +382,49 @@ def passives(corner):
     return kinds.pop() if len(kinds) == 1 else ", ".join(corner.get(name, "typ") for name in ("res", "cap", "hbt"))
 
 
-def command_text(command):
-    return " ".join(command)
+def plural(count, word):
+    return f"{count} {word}" + "s" * (count != 1)
 
 
-def write_doc(corners, runs, rows, no_corners):
+def call_lines(call, runs):
+    lines = []
+    for run in (run for run in runs if run.stop):
+        lines += [f"The {run.bench} run at {run.crossing} failed: {run.stop}" + "." * (not run.stop.endswith(".")), ""]
+    if not call.kept:
+        return lines + [f"No output of signoff was found at {shown(call.log)}.", ""]
+    if not call.command:
+        return lines + [f"The command behind {shown(call.log)} was not recorded.", ""]
+    if call.returncode is None:
+        exited = " (its exit status was not recorded)"
+    else:
+        exited = f" (signoff exited with {call.returncode})" if call.returncode else ""
+    return lines + [f"Run: ``{call.command}``{exited}", ""]
+
+
+def write_doc(corners, rows, no_corners):
+    conversion_call = read_call("convert")
+    conversion_runs = [
+        read_bench(OUT / "convert", "convert", name, rows, conversion_call) for name in CONVERSION_CORNERS
+    ]
+    conversion_results = results_for(rows, ["convert"], OUT / "convert", {"convert": conversion_runs})
+    minutes = read_cpu_minutes(OUT / "convert")
+
+    sections = []
+    for corner in corners:
+        call = read_call(corner["name"])
+        runs = [read_bench(OUT / corner["name"], bench, corner["name"], rows, call) for bench in BLOCK_BENCHES]
+        grouped = {run.bench: [run] for run in runs}
+        sections.append((corner["name"], call, runs, results_for(rows, BLOCK_BENCHES, OUT / corner["name"], grouped)))
+
+    results = conversion_results + [result for *_, found in sections for result in found]
+    judged = [result for result in results if result.kind != "not judged"]
+    met = [result for result in judged if result.kind == "met"]
+    stopped = [run for run in conversion_runs + [run for _, _, runs, _ in sections for run in runs] if run.stop]
+
     lines = [
-        ".. Generated by benches/crossings.py (make crossings). Rerun it rather than editing this file.",
+        ".. Generated by benches/crossings.py from the runs in build/crossings (make crossings, or "
+        "python3 benches/crossings.py --report to rebuild it from runs already made). Rerun it rather than editing "
+        "this file.",
         "",
         "Crossings",
         "=========",
@@ -317,77 +432,67 @@ def write_doc(corners, runs, rows, no_corners):
         "The locked corners pair slow transistors with the low supply, the cold end and slow passives, and fast "
         "transistors with the high supply, the hot end and fast passives. The specification's ranges of supply and "
         "temperature, and the kit's own corners for resistors, capacitors and bipolars, also allow the mixtures "
-        "below, so each block's shortest bench was run once at each of them on the nominal "
-        "part (no mismatch), from the schematics with their estimated wire loads. Each figure is held to the "
-        "row of the same figure in the sign-off, as the locked limits and the project's configuration give it.",
+        "below, so each block's shortest bench was run once at each of them with signoff sim on the nominal part "
+        "(no mismatch), from the schematics with their estimated wire loads.",
+        "",
+        "The result of each row is the status that signoff gave it in the run's own table (spec/table.md), with "
+        "the limit and the worst value as that table gives them. A row that is missing from the table, or whose "
+        "run left no table, has no verdict and counts as a failure. At --samples 0 signoff leaves out the rows "
+        "that are held over mismatch samples, so the figures of those rows (the DAC, the trim search and the "
+        "mismatch conversion) are shown without a verdict.",
         "",
     ]
     lines += table(
         ["crossing", "MOS", "supply", "temperature", "res, cap and hbt"],
         [[c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} °C", passives(c)] for c in corners],
     )
-
-    verdicts = {id(run): verdicts_for(run, rows) for run in runs}
-    judged = [verdict for run in runs for verdict in verdicts[id(run)]]
-    failed = [verdict for verdict in judged if not verdict.passed]
-    stopped = [run for run in runs if run.stop]
     lines += [
         "",
-        f"Of {len(judged)} judged figures, {len(judged) - len(failed)} pass and {len(failed)} fail. "
+        f"Of the {plural(len(judged), 'row')} that signoff judges at these runs, {len(met)} "
+        f"{'is' if len(met) == 1 else 'are'} met and {len(judged) - len(met)} "
+        f"{'is' if len(judged) - len(met) == 1 else 'are'} missed or stopped (a row with no verdict counts as "
+        f"stopped). {plural(len(results) - len(judged), 'mismatch row')} "
+        f"{'is' if len(results) - len(judged) == 1 else 'are'} not judged. "
         + (
-            f"{len(stopped)} {'run' if len(stopped) == 1 else 'runs'} stopped or left a failure in the logs."
+            f"{plural(len(stopped), 'run')} stopped or left a failure in the logs."
             if stopped
             else "Every run reached its end."
         ),
         "",
     ]
 
-    conversions = [run for run in runs if run.bench == "convert"]
     lines += ["Whole conversions", "-----------------", ""]
     lines += [
         f"pH {CONVERSION['ph']} was converted in pH mode (128 cycles) on the whole circuit at "
         f"{' and '.join(CONVERSION_CORNERS)}. The CPU time is read from the running ngspice process every "
-        f"{CPU_POLL_SECONDS} s, so it can be short by that much.",
+        f"{CPU_POLL_SECONDS} s, so it can be short by that much. signoff judges each row over both conversions, "
+        "and the where column names the one with the least margin.",
         "",
     ]
     lines += table(
-        ["crossing", "count", "code_err", "idd_ua", "CPU minutes", "reached its end"],
+        ["crossing", *CONVERSION_FIGURES, "CPU minutes", "reached its end"],
         [
-            [
-                run.crossing,
-                number(run.figures.get("count")),
-                number(run.figures.get("code_err")),
-                number(run.figures.get("idd_ua")),
-                "not read" if run.cpu_seconds is None else f"{run.cpu_seconds / 60:.1f}",
-                "no" if run.stop or "code_err" not in run.figures else "yes",
-            ]
-            for run in conversions
+            [run.crossing, *(number(run.figures.get(name)) for name in CONVERSION_FIGURES),
+             minutes.get(run.crossing, "not recorded"), "no" if run.stop else "yes"]
+            for run in conversion_runs
         ],
     )
-    for command, returncode in sorted({(command_text(run.command), run.returncode) for run in conversions}):
-        lines += ["", f"Run: ``{command}``" + (f" (signoff exited with {returncode})" if returncode else "")]
     lines.append("")
+    lines += table(
+        ["row", "value", "where", "limit", "result"],
+        [[result.row, result.value, result.where, result.limit, result.status] for result in conversion_results],
+    )
+    lines.append("")
+    lines += call_lines(conversion_call, conversion_runs)
 
-    for corner in corners:
-        name = corner["name"]
-        mine = [run for run in runs if run.crossing == name]
+    for name, call, runs, found in sections:
         lines += [name, "-" * len(name), ""]
-        body = []
-        for run in mine:
-            for verdict in verdicts[id(run)]:
-                result = "pass" if verdict.passed else "fail"
-                if verdict.note:
-                    result += f" ({verdict.note})"
-                row = verdict.row["name"] + (" (project row)" if verdict.row["source"] == "project" else "")
-                body.append([run.bench, verdict.figure, number(verdict.value), limit_text(verdict.row), row, result])
-        lines += table(["bench", "figure", "value", "limit", "row", "result"], body)
+        lines += table(
+            ["bench", "row", "value", "limit", "result"],
+            [[result.bench, result.row, result.value, result.limit, result.status] for result in found],
+        )
         lines.append("")
-        for run in mine:
-            if run.stop:
-                lines += [f"The {run.bench} run failed: {run.stop}", ""]
-        calls = {(command_text(run.command), run.returncode) for run in mine if run.bench != "convert"}
-        for command, returncode in sorted(calls):
-            lines += [f"Run: ``{command}``" + (f" (signoff exited with {returncode})" if returncode else ""), ""]
+        lines += call_lines(call, runs)
 
     lines += ["Not run", "-------", ""]
     skipped = [[bench, f"{reason[0].upper()}{reason[1:]}."] for bench, reason in no_corners.items()]
@@ -403,10 +508,15 @@ def write_doc(corners, runs, rows, no_corners):
     lines.append("")
 
     DOC.write_text("\n".join(lines))
-    return not failed and not stopped
+    return len(met) == len(judged) and not stopped
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the benches at the crossings and write doc/crossings.rst.")
+    parser.add_argument("--report", action="store_true",
+                        help="only rewrite doc/crossings.rst from the runs already in build/crossings")
+    args = parser.parse_args(argv)
+
     with open(ROOT / CONFIG, "rb") as handle:
         corners = tomllib.load(handle).get("corner", [])
     if not set(CONVERSION_CORNERS) <= {corner["name"] for corner in corners}:
@@ -416,10 +526,10 @@ def main():
         benches = tomllib.load(handle)["bench"]
     no_corners = {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
 
-    rows = load_rows()
-    runs = run_all(corners, rows)
-    clean = write_doc(corners, runs, rows, no_corners)
-    print(f"crossings: wrote {DOC.relative_to(ROOT)}, {'every figure passes' if clean else 'with failures'}")
+    if not args.report:
+        run_all(corners)
+    clean = write_doc(corners, load_rows(), no_corners)
+    print(f"crossings: wrote {shown(DOC)}, {'every row that signoff judges is met' if clean else 'with failures'}")
     return 0 if clean else 1
 
 

@@ -77,6 +77,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (50 minutes on three cores in the recorded run, outside CI) |
+| `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
 
