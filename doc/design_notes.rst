@@ -39,6 +39,8 @@ The strobe bench (benches/strobe.sp) found two more faults in the comparator.
 - The NAND set-reset latch hung directly on the StrongARM outputs loaded them by its stored state, so the outputs started each evaluation a few millivolts apart in the direction of the last decision. The comparator repeated its last decision for inputs up to 7 to 8 mV at tt (4 to 6 mV slow, 8 to 10 mV fast). Each output now drives one inverter, and the inverters drive a NOR set-reset latch, which gives equal loads whatever BS holds. The bench's decision_errors went from 2 to 0 at every corner.
 - The first whole-circuit runs with the new strobe had decision_flips of 2 at tt and up to 27 on mismatch seed 2, every flip 0.4 µs after a rising edge, where early φ1 rises. A run with the diagnostic OSDI build showed a Newton step of 1.9 ns across that edge throwing P1E's driver to 16 V, then the strobe and CKC nodes to 10 to 16 V and the set-reset latch's nodes to 62 V, from where the solve converged on the latch's other state. No physical path exists there, since CK holds both comparator clocks low. The gates' output nodes held only junction charge, so nothing held them within one step. With 5 fF of estimated wire load on every local net of clkgen, swlogic and the comparator, the same seed ran 16 cycles with no flip against three without the loads, at 6 % more Newton iterations.
 
+The loads did not remove the flip everywhere. The sign-off run of this circuit had one at the slow corner, 0.52 µs after rising edge 64 of the temperature conversion, again where early φ1 rises, with the count unchanged at 79 because the sequencer had sampled BS 5 ns after that edge. Two more settings were run on that conversion outside the sign-off. With 30 fF on the complementary phases (P1B, P2B, P1EB and P2EB) as well, the run stopped at a P2 edge at 1.11 ms. With 10 fF on every local net, the counted cycles were clear and the count was 79 again, but the latch still flipped at the same edge in an idle cycle before the conversion, so that setting only moved the flip and was not taken. The row decision_timing stays open with this record.
+
 Whole-circuit run stopped in the solver
 ---------------------------------------
 

@@ -61,7 +61,7 @@ The plan was reviewed against the specification before any design work, and the 
      - The whole-circuit transient stopped with 'timestep too small' at a clock edge, after a number of cycles that moved with every change, so no conversion row had a count.
      - blocks every conversion row
      - The mechanism was found with a diagnostic build of the PSP and R3 models (Design notes, 'Whole-circuit run stopped in the solver'): a Newton solve that fails after a long step into an edge is retried from its own last iterate, where these models return NaN. The convert deck now crosses every clock edge in 1 ns segments, ramps the supply in 0.5 µs segments and holds the step to 0.1 µs.
-     - Every conversion row of the sign-off runs to its end at every corner and seed that it names, and is met. A diagnostic run of pH 7 at tt still had nine failed solves at the P2 edge, each of which recovered, so the cause is narrowed but not removed, and the crossings are still to be run.
+     - Every conversion row of the sign-off runs to its end at every corner and seed that it names on the extracted PTAT core (all twelve in the run of this circuit), and so do the conversions at the first two crossings (Crossings). The cause is narrowed but not removed: a variant with 30 fF more on the complementary phases stopped at a P2 edge (Design notes, 'Comparator decision moved at the sampling edge'), and the extracted core stopped eight of twelve runs until its selft=0 was restored (Design notes, 'Drawn PTAT core').
    * - R11
      - The comparator's decision can flip within 5 ns after the edge at which the sequencer samples BS, and the count moved by 2 with 6 ns of clock delay.
      - blocks a row, verification gap

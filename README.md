@@ -14,11 +14,15 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the whole circuit converts pH and temperature at the typical corner with the sequencer in d_cosim. A conversion takes 16 to 20 minutes of one core (the convert runs of the sign-off, each on its own core with the other seven busy), against the 10 minutes that the plan allows, so that budget is still open. Every conversion row of the sign-off reaches its end and is met: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion took 23 to 25 minutes of one core in the sign-off run of this circuit, which shared the eight cores with up to five other simulations, and 16 to 20 minutes in the previous CI, which had the machine to itself. The plan allows 10 minutes, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
 
-The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the three changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. A diagnostic run of pH 7 at tt, made outside the sign-off, still had nine Newton solves that failed and then recovered, so the cause is narrowed, not removed.
+The comparator now evaluates only in the non-overlap gap after φ1, on the held integrator output, and is precharged from late φ2 (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the counted cycles in which BS is not constant from 100 ns before to 1 µs after the sampling edge. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
-Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). Each view is the schematic, with estimated wire loads, but for the PTAT core. That core is drawn (layout/ptat_core.py) and signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS, and signoff/pirel.toml now simulates its extracted netlist. Its ΔVBE row below comes from the extracted core. The conversion rows still date from the run on its schematic.
+Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every row that signoff judged there is met, and both conversions count 64 (doc/crossings.rst, written by `make crossings`).
+
+The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
+
+Figures below come from `signoff run signoff/pirel.toml` on this commit's circuit (the run in .ci/run). Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
 
 | row | limit | worst figure | over | view |
 |---|---|---|---|---|
@@ -27,26 +31,34 @@ Figures below come from `signoff run signoff/pirel.toml` (the run in .ci/run). E
 | DAC smallest step | ≥ 0 LSB | 0.386 LSB | same | schematic |
 | DAC LSB | 0.46 to 0.48 mV | 0.46835 to 0.46855 mV | same | schematic |
 | DAC reference current | ≤ 0.5 µA | 0.293 µA (fast) | same | schematic |
-| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.442 % to +0.441 % | 3 corners at 0 and 50 °C | extracted |
+| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.440 % to +0.442 % | 3 corners at 0 and 50 °C | extracted |
 | OTA phase margin | ≥ 60° | 88.5° (slow) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
-| CMFB phase margin | ≥ 45° | 88.9° (fast) | same | schematic |
+| CMFB phase margin | ≥ 45° | 88.85° (fast) | same | schematic |
 | OTA open-loop gain (project row) | ≥ 70 dB | 73.0 dB (fast, reset φ2) | same | schematic |
-| output common mode 8 cycles after a VDD ramp | ±50 mV | 16.4 mV (fast) | 3 corners | schematic |
+| output common mode 8 cycles after a VDD ramp | ±50 mV | 16.8 mV (fast) | 3 corners | schematic |
 | logic bench failures | 0 | 0 of 124590 checks | RTL | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 of 234 checks | RTL | RTL in Icarus |
-| 128-cycle pH conversions, count minus ideal | ±3 counts | +0.33, 0.00 and −0.33 (counts 32, 64 and 96 for pH 4, 7 and 10) | tt | schematic |
-| 128-cycle temperature conversion after pH idle | ±3 counts | +0.21 (slow, count 80), +0.32 (tt, 88), +0.60 (fast, 95) | 3 corners | schematic |
-| pH 4 on mismatch seeds | ±3 counts | −2.67 (seed 2, count 29), −0.67 and +0.33 | 3 seeds at tt | schematic |
-| pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic |
-| supply current while converting | ≤ 5 µA | 1.364 µA | pH 4, 7 and 10 at tt | schematic |
+| 128-cycle pH conversions, count minus ideal | ±3 counts | +0.33, 0.00 and −0.33 (counts 32, 64 and 96 for pH 4, 7 and 10) | tt | schematic, PTAT core extracted |
+| 128-cycle temperature conversion after pH idle | ±3 counts | −0.79 (slow, count 79), +0.32 (tt, 88), +0.60 (fast, 95) | 3 corners | schematic, PTAT core extracted |
+| pH 4 on mismatch seeds | ±3 counts | +1.33 (seed 2, count 33), +0.33 and +0.33 | 3 seeds at tt | schematic, PTAT core extracted |
+| pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic, PTAT core extracted |
+| supply current while converting | ≤ 5 µA | 1.373 µA | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
+| non-overlap gap, late phase to the other early phase (project row) | ≥ 100 ns | 155.5 ns (fast) | 3 corners | schematic |
+| comparator tail on while precharged (project row) | 0 ns | 0 ns | 3 corners | schematic |
+| decision to the end of the strobe (project row) | ≥ 0 ns | 323.5 ns (fast) | inputs of ±100 µV to ±10 mV, 3 corners | schematic |
+| comparator decisions against the input's sign (project row) | 0 | 0 | same | schematic |
+| counted cycles with BS moving near the sampling edge, temperature conversion (project row) | 0 | **1 at slow, not met**, 0 at tt and fast | 3 corners | schematic, PTAT core extracted |
+| the same in the pH conversions (project row) | 0 | 0 | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
 
 The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
 
 The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
-Seed 2 of the mismatch run reads 2.7 counts low because its mismatch draw gives a ΔVBE of 76.6 mV against 82.0 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
+Seed 2 of the mismatch run reads 1.3 counts high because its mismatch draw gives a ΔVBE of 84.6 mV against 82.0 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The seeds draw other values than before the PTAT core was extracted, since the extracted devices are new instances. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
 
-The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.22 µA at the slow corner and 1.64 µA at the fast one (agreement bench, figure idd_ua).
+The one decision_flips cycle at the slow corner is not a comparator decision. The set-reset latch flipped 0.52 µs after rising edge 64, where early φ1 rises and nothing physical reaches the comparator, in the way that Design notes, 'Comparator decision moved at the sampling edge', describe for a Newton step across that edge. The count (79) is not affected, because the sequencer had already sampled BS 5 ns after the edge and the next decision overwrites it. The row stays open in signoff/pending.
+
+The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.23 µA at the slow corner and 1.63 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
 
 ## Sequencer
 
@@ -76,7 +88,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `make layout` | writes the PTAT core's GDS to build/layout/ptat_core.gds |
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
-| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (50 minutes on three cores in the recorded run, outside CI) |
+| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (45 minutes on three shared cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
@@ -85,7 +97,7 @@ The main job is a pH 7 conversion on transistors at the typical corner, which pr
 make convert
 ```
 
-It takes about 17 minutes of one core, as the pH conversions at tt took in the sign-off run. `bash .ci/run` passes the tests and runs the whole sign-off.
+It takes 16 to 25 minutes of one core, as the conversions of the sign-off runs took. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
