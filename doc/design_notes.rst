@@ -103,7 +103,7 @@ A run of the clock generator, the switch logic and the comparator alone, with be
 Conversion time
 ---------------
 
-A 128-cycle conversion takes 16 to 22 minutes of one core, against the 10 minutes set for it, and CI runs twelve of them. Nearly all of it is PSP evaluation. With the diagnostic build timing each call, the kit's PSP model took 55 s of a 53 s run (the timer's own cost included) and the R3 resistors 1.4 s, over 8.6 million PSP calls at about 6.5 µs each. The converter has about 350 MOS devices, and a steady-state cycle takes about 4,100 Newton iterations. Binned by time within the cycle, a quarter of them go to the two clock edges (the first 50 ns), 40 % to the four late-phase edges about 0.2 and 0.55 µs after each clock edge, where P1 and P2 ramp through the switch logic, 15 % to the steps of at most 0.1 µs in the quiet 14 µs of each half cycle, and the rest to the early-phase edges and the settling.
+A 128-cycle conversion takes 21 to 25 minutes of one core in CI, against the 10 minutes set for it, and CI runs twelve of them. Nearly all of it is PSP evaluation. With the diagnostic build timing each call, the kit's PSP model took 55 s of a 53 s run (the timer's own cost included) and the R3 resistors 1.4 s, over 8.6 million PSP calls at about 6.5 µs each. The converter has about 350 MOS devices, and a steady-state cycle takes about 4,100 Newton iterations. Binned by time within the cycle, a quarter of them go to the two clock edges (the first 50 ns), 40 % to the four late-phase edges about 0.2 and 0.55 µs after each clock edge, where P1 and P2 ramp through the switch logic, 15 % to the steps of at most 0.1 µs in the quiet 14 µs of each half cycle, and the rest to the early-phase edges and the settling.
 
 Each trial below ran 15 cycles of pH 7 at tt (12 after the three reset cycles) with the diagnostic build, with CPU seconds against the kept deck's 128 s. The first two ran on the first version of the new strobe (precharge in early φ1 only), whose own run took 142 s, and the others on the strobe as built, before the NOR latch and the wire loads.
 

@@ -14,7 +14,7 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion took 23 to 25 minutes of one core in the sign-off run of this circuit, which shared the eight cores with up to five other simulations, and 16 to 20 minutes in the previous CI, which had the machine to itself. The plan allows 10 minutes, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion takes 21 to 25 minutes of one core in CI, where the sign-off runs eight of them at a time on eight cores, and the whole of CI took 49 minutes (2924 s). The plan allows 10 minutes for a conversion, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
 
 The comparator now evaluates only in the non-overlap gap after φ1, on the held integrator output, and is precharged from late φ2 (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the counted cycles in which BS is not constant from 100 ns before to 1 µs after the sampling edge. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
@@ -97,7 +97,7 @@ The main job is a pH 7 conversion on transistors at the typical corner, which pr
 make convert
 ```
 
-It takes 16 to 25 minutes of one core, as the conversions of the sign-off runs took. `bash .ci/run` passes the tests and runs the whole sign-off.
+It takes 21 to 25 minutes of one core, as the conversions in CI took. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
