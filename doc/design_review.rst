@@ -66,7 +66,7 @@ The plan was reviewed against the specification before any design work, and the 
      - The comparator's decision can flip within 5 ns after the edge at which the sequencer samples BS, and the count moved by 2 with 6 ns of clock delay.
      - blocks a row, verification gap
      - The comparator has its own strobe and precharge from clkgen. CKC is high only in the gap from the end of early φ1 to the start of early φ2, while the output holds, and the precharge starts at late φ2, after the tail is off (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench clocks the sequencer from CLK through an adc_bridge 5 ns late.
-     - decision_timing (temperature conversion at all three corners) and decision_timing_ph (pH 4, 7 and 10 at tt), each holding the convert bench's decision_flips at 0, with tests/test_timing.py on synthetic BS waveforms.
+     - decision_timing (temperature conversion at all three corners) and decision_timing_ph (pH 4, 7 and 10 at tt), each holding the convert bench's decision_flips at 0, with tests/test_timing.py on synthetic BS waveforms. Met at tt and fast and in the pH runs. At slow it reads 1, a latch flipped by a Newton step across the early-φ1 edge rather than a decision, and it stays open in signoff/pending.
    * - R12
      - One 128-cycle conversion took 17 to 18 minutes of one core, against 10.
      - misses a budget
