@@ -132,6 +132,11 @@ Each trial below ran 15 cycles of pH 7 at tt (12 after the three reset cycles) w
 
 None of these halves the time, and the ones that gain most lose robustness, which the conversion rows need more. The kept deck is unchanged. Halving the time would take half the PSP devices or half the Newton iterations, and neither the deck's tolerances nor its time steps reach that without runs that stop. The figure stays open in signoff/pending.
 
+Failures at the crossings
+-------------------------
+
+The first run of the crossings, on the circuit before the comparator's new strobe and the extracted core, failed twice at slow transistors with fast passives. The startup transient stopped at 168 µs, at a clock edge, with 'timestep too small' at node IBIAS. The startup deck had kept ngspice's default charge tolerance, and with the convert deck's 1e-16 C it reaches its end at that crossing (−5.6 mV) and at the three corners (6.5, −7.0 and 16.7 mV). The ota bench's operating point for φ1 at 0.65 V of input common mode fell back to a transient operating point that had not finished when signoff stopped the run at 30 minutes, while 0.60 to 0.64 V converged with margins near 88°. On the present circuit the same bench converged there (88.3°), and the cause of the first failure was not isolated, so it can come back with a later change.
+
 PTAT core cascode bias and reservoirs
 -------------------------------------
 

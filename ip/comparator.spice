@@ -1,4 +1,4 @@
-* StrongARM latch and NAND set-reset latch holding BS
+* StrongARM latch and NOR set-reset latch holding BS
 .subckt comparator VDD VSS INP INN CKC PREB BS
 
 * latch, evaluating while CKC is high
@@ -12,7 +12,7 @@ XM4 OR OL D2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM5 OL OR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM6 OR OL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* precharge, low while PREB is low
+* precharge, on while PREB is low
 XM7 OL PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM8 OR PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM9 D1 PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -18,7 +18,7 @@ Every block of the plan is on transistors in ip/, with the analog top ip/pirel_a
 
 The comparator now evaluates only in the non-overlap gap after φ1, on the held integrator output, and is precharged from late φ2 (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the counted cycles in which BS is not constant from 100 ns before to 1 µs after the sampling edge. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
-Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every row that signoff judged there is met, and both conversions count 64 (doc/crossings.rst, written by `make crossings`).
+Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every row that signoff judged there is met, and both conversions count 64 (doc/crossings.rst, written by `make crossings`). The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
