@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from pirel.logs import SimulationError, check_log, read_table  # noqa: E402
 from pirel.ratio import incremental_count  # noqa: E402
+from pirel.sensor import draw_part  # noqa: E402
 from pirel.trim import search_code  # noqa: E402
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -96,15 +97,6 @@ def environment_value(name):
     if value is None or not value.strip():
         raise SimulationError(f"{name} is not set; the trim bench runs under signoff")
     return value.strip()
-
-
-def draw_part(seed):
-    """A seeded sensor part: slope within 2 %, pH0 within 0.1 and offset within 40 mV."""
-    generator = np.random.default_rng(seed)
-    slope = 55e-3 * (1 + generator.uniform(-0.02, 0.02))
-    ph0 = 7 + generator.uniform(-0.1, 0.1)
-    vos = generator.uniform(-0.04, 0.04)
-    return slope, ph0, vos
 
 
 class Bench:
