@@ -89,10 +89,11 @@ def main():
     if set(powers) != CORNERS:
         raise FlowError(f"the power report covers corners {sorted(powers)}, not {sorted(CORNERS)}")
 
+    # Figures to the reports' own precision
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {setup:.3f}")
-    print(f"hold_slack_ns = {hold:.3f}")
-    print(f"power_uw = {max(powers.values()) * 1e6:.4f}")
+    print(f"setup_slack_ns = {setup}")
+    print(f"hold_slack_ns = {hold}")
+    print(f"power_uw = {max(powers.values()) * 1e6:.3g}")
 
 
 if __name__ == "__main__":

@@ -78,9 +78,37 @@ The supply current is the mean current from VDD over a conversion. The bench's I
 
 In ngspice the sequencer runs through d_cosim (`simulation="ivlng"`) from build/rtl/pirel_seq_cosim.vvp, whose wrapper has one input vector {clk, rst_n, start, mode, len[1], len[0], bs} and one output vector {int_rst, ref_sel, chop, done, busy, count[12:0]}.
 
+## Sequencer flow
+
+The sequencer goes from rtl/pirel_seq.sv to a routed GDS through the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform ihp-sg13g2), with Yosys reading the SystemVerilog through its slang frontend. The flow's own settings are in flow/: config.mk, the constraints flow/pirel_seq.sdc, our routing tracks and global routing load, and the switching activity for the power report. benches/flow.py runs the whole flow in a fresh folder under the run's folder (build/flow outside signoff) on two threads, and reads its figures from the flow's reports. The figures are the violations left after detailed routing (the router's report, checked against its log), the worst setup and hold slack of the final report, and its total power.
+
+Both corner libraries are loaded together, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), so the flow repairs at both and each report_checks section gives the worst path over the two. The SDC derates every cell and net delay by 0.95 early and 1.05 late, and the script fails if the flow's final SDC no longer carries these derates. Note that the final extraction uses the platform's one set of RC rules for both corners.
+
+The clock is 32.768 kHz, and every port delay counts from its rising edge:
+
+| ports | input or output delay | reason |
+|---|---|---|
+| bs | 17.26 µs late, 1 µs early | the comparator's latch decides in the gap after φ1 ends, half a period after the edge |
+| rst_n, start, mode, len | 20 % of the period late, 10 ns early | driven by the capsule's controller from the same clock |
+| int_rst, ref_sel, chop | must settle within 1 µs of the edge | the switch logic acts on them from the start of φ1 |
+| count, done, busy | 20 % of the period | read by the controller on the same clock |
+
+The setup slack is therefore set by the 1 µs budget of the switch controls, and the hold slack by the shortest register-to-register path at the fast corner. The power is quoted at the higher of the two corners, with the comparator bit changing in half the cycles, the controls still, and the clock toggling twice a period. Leakage makes up about three quarters of it at the slow corner.
+
+These figures come from `signoff sim signoff/pirel.toml flow` on this commit's RTL and flow settings, which took 78 s (81 s of user CPU, on two threads):
+
+| figure | value | row |
+|---|---|---|
+| route_violations | 0 | flow_routing, at most 0 |
+| setup_slack_ns | 998.9 ns (slow, ref_sel to its output) | flow_setup, at least 0 |
+| hold_slack_ns | 0.13 ns (fast, chop's register to itself) | flow_hold, at least 0 |
+| power_uw | 0.291 µW (slow), 0.246 µW at the fast corner | for the datasheet |
+
+The routed block has 33 registers, 190 logic gates, 42 port and repair buffers and 16 clock-tree cells, on a die 146.4 µm square that includes the platform's power ring. The logic's GDS is not checked for DRC or LVS here, since the flow's `make lvs` fails as installed.
+
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and KLayout's module (klayout), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts (ORFS) under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and KLayout's module (klayout), and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -88,6 +116,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under $P
 | `make layout` | writes the PTAT core's GDS to build/layout/ptat_core.gds |
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
+| `signoff sim signoff/pirel.toml flow` | runs the sequencer through the OpenROAD flow and prints its routing, slack and power figures (about 80 s) |
 | `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (45 minutes on three shared cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
@@ -105,6 +134,7 @@ It takes 21 to 25 minutes of one core, as the conversions in CI took. `bash .ci/
 |---|---|
 | ip/ | analog blocks, one SPICE subcircuit each |
 | rtl/ | sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD flow settings and constraints |
 | benches/ | ngspice decks and command benches of the sign-off |
 | pirel/ | count-to-ratio code, DNL extraction, log reading and trim search |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
