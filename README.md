@@ -95,7 +95,7 @@ The clock is 32.768 kHz, and every port delay counts from its rising edge:
 
 The setup slack is therefore set by the 1 µs budget of the switch controls, and the hold slack by the shortest register-to-register path at the fast corner. The power is quoted at the higher of the two corners, with the comparator bit changing in half the cycles, the controls still, and the clock toggling twice a period. Leakage makes up about three quarters of it at the slow corner.
 
-These figures come from `signoff sim signoff/pirel.toml flow` on this commit's RTL and flow settings, which took 78 s (81 s of user CPU, on two threads):
+These figures come from `signoff sim signoff/pirel.toml flow` on this commit's RTL and flow settings, which took 78 to 85 s in three runs (81 to 91 s of user CPU, on two threads):
 
 | figure | value | row |
 |---|---|---|
