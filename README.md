@@ -106,7 +106,7 @@ It takes 21 to 25 minutes of one core, as the conversions in CI took. `bash .ci/
 | ip/ | analog blocks, one SPICE subcircuit each |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches of the sign-off |
-| pirel/ | count-to-ratio code, DNL extraction, log reading and trim search |
+| pirel/ | count-to-ratio code, DNL extraction, log reading, trim search, the converter's error model and the production calibration |
 | tests/ | unit tests, logic testbenches, test cases and planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the open items |
 | layout/ | the PTAT core's layout script and the script of its picture |
