@@ -56,6 +56,17 @@ def test_input_follows_sensor_and_dac(figures):
     assert model.input_voltage(7.0, 25.0, 160) == pytest.approx(-32 * VEXT / 256, abs=1e-9)
 
 
+def test_dac_levels_come_from_table(figures):
+    # one code 1 mV high, as INL would put it, at every temperature
+    levels = figures.dac_refg.copy()
+    levels[:, 130] += 1e-3
+    model = Converter(ideal_figures(dac_refg=levels), NOMINAL)
+    ideal = Converter(figures, NOMINAL)
+    shift = model.input_voltage(7.0, [0.0, 50.0], 130) - ideal.input_voltage(7.0, [0.0, 50.0], 130)
+    assert shift == pytest.approx([-1e-3, -1e-3], abs=1e-12)
+    assert model.input_voltage(7.0, 27.0, 131) == pytest.approx(-3 * VEXT / 256, abs=1e-12)
+
+
 def test_first_decision_is_zero(figures):
     bits = Converter(figures, NOMINAL).ph_conversion(10.0, 27.0, 128, 128).bits
     assert not bits[0]
