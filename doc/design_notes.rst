@@ -130,6 +130,29 @@ Each trial below ran 15 cycles of pH 7 at tt (12 after the three reset cycles) w
    * - charge tolerance 1e-15 C with 20 fF on the switch drives
      - 109 s and completed, with two failed solves
 
+Trapezoidal integration halves the time, so it was run again on the present circuit (wire loads, NOR latch, extracted PTAT core) as whole 128-cycle conversions with `signoff sim`, with only the deck's method changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - conversion
+     - result with trapezoidal integration
+   * - pH 7 at tt (diagnostic build)
+     - 594 s to the end, count 64 as with gear
+   * - pH 7 at tt with xmu = 0.3 (diagnostic build)
+     - 579 s, count 65, so the damping moved the count
+   * - temperature at slow
+     - stopped at 1.328 ms with 'timestep too small' at an array HBT of the extracted core
+   * - pH 4 at slow
+     - stopped at 1.237 ms at the same HBT
+   * - temperature at fast
+     - 663 s to the end, count 95 and code_err +0.60 as with gear
+   * - pH 4 at fast
+     - 609 s, count 34 against 32 with gear (agreement bench), and decision_flips 2
+
+So trapezoidal integration stops at the slow corner and moves the count at the fast one, which makes it neither robust nor accurate enough for the conversion rows. Gear stays.
+
 None of these halves the time, and the ones that gain most lose robustness, which the conversion rows need more. The kept deck is unchanged. Halving the time would take half the PSP devices or half the Newton iterations, and neither the deck's tolerances nor its time steps reach that without runs that stop. The figure stays open in signoff/pending.
 
 Failures at the crossings
