@@ -1,0 +1,54 @@
+"""Block runs of the error model at the corner, kept beside the run, with a few of their figures."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pirel.blocks import run_blocks, save, summary  # noqa: E402
+from pirel.logs import SimulationError  # noqa: E402
+
+
+def environment_value(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    seed_text = os.environ.get("SIGNOFF_SEED", "").strip()
+
+    start = children_cpu()
+    figures = run_blocks(
+        folder,
+        header=environment_value("SIGNOFF_HEADER"),
+        netlist=environment_value("SIGNOFF_NETLIST"),
+        corner=environment_value("SIGNOFF_CORNER"),
+        process=environment_value("SIGNOFF_PROCESS"),
+        vdd=float(environment_value("SIGNOFF_VDD")),
+        seed=int(seed_text) if seed_text else None,
+    )
+    cpu = children_cpu() - start
+    save(figures, folder / "blocks.npz")
+
+    for name, value in summary(figures).items():
+        print(f"{name} = {value:.6g}")
+    print(f"blocks_cpu_s = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

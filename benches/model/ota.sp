@@ -1,0 +1,86 @@
+Pirel model figures: DC open-loop gain of the OTA over temperature
+
+* supply and bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 100n
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XLFE ib_fe ib_fe vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
+
+* configuration index, decoded into the injection's sign (bit 0), the chopper (bit 1), the CMFB phase
+* (bit 2) and the input common mode (bit 3)
+VCFG cfg 0 0
+BB0 b0 0 V=floor(v(cfg)+0.25) - 2*floor((v(cfg)+0.25)/2)
+BB1 b1 0 V=floor((v(cfg)+0.25)/2) - 2*floor((v(cfg)+0.25)/4)
+BB2 b2 0 V=floor((v(cfg)+0.25)/4) - 2*floor((v(cfg)+0.25)/8)
+BB3 b3 0 V=floor((v(cfg)+0.25)/8) - 2*floor((v(cfg)+0.25)/16)
+
+* phases and chopper, each with its complement, through 1 kOhm
+BP1 p1s 0 V=v(vdd)*(1-v(b2))
+RP1 p1s p1 1k
+BP1B p1bs 0 V=v(vdd)*v(b2)
+RP1B p1bs p1b 1k
+BP2 p2s 0 V=v(vdd)*v(b2)
+RP2 p2s p2 1k
+BP2B p2bs 0 V=v(vdd)*(1-v(b2))
+RP2B p2bs p2b 1k
+BCH chs 0 V=v(vdd)*v(b1)
+RCH chs chop 1k
+BCHB chbs 0 V=v(vdd)*(1-v(b1))
+RCHB chbs chopb 1k
+
+XOTA vdd 0 ib_ota inp inn outp outn vcm p1 p1b p2 p2b chop chopb vcmfb vbn ota
+
+* output routes
+* The integrator's capacitors and the comparator's gates draw no DC current, so they are left out. Their
+* floating plates only make the operating point harder to find.
+XW15 outp 0 cparasitic c=20f
+XW16 outn 0 cparasitic c=20f
+
+* summing nodes at the input common mode plus the differential output, as C_int holds them in DC
+* The inductors close this loop at DC only.
+EOA oa 0 outp 0 0.5
+EOB ocm oa outn 0 0.5
+BSHC shc 0 V=0.40+0.25*v(b3)
+ESHP shp outn shc ocm 1
+LSHP shp sump 1e12
+ESHN shn outp shc ocm 1
+LSHN shn sumn 1e12
+
+* CMFB node at its switched-capacitor steady state, as in the loop-gain testbench
+ECM cms ocm vbn vcm 1
+LCM cms vcmfb 1e12
+
+* differential injection of 10 mV either way, split between the sides to hold the input common mode
+* A smaller step is lost in the solver's tolerance, and a larger one moves the outputs far enough to lower
+* the gain by a percent at the slow corner.
+BTP inp sump V=0.005*(2*v(b0)-1)
+BTN inn sumn V=-0.005*(2*v(b0)-1)
+
+* input difference, amplified so that the solver's convergence test holds it to a few nanovolts
+EPROBE probe 0 inp inn 1e4
+
+BTC tc 0 V=temper
+
+.control
+set num_threads=1
+option reltol=1e-6
+let supply = @vdd[dc]
+print supply
+
+* Every configuration runs in one sweep, with temperature as the inner sweep, so that only the first point
+* needs an operating point from scratch. Those are fragile in this loop and cost a thousand iterations.
+dc temp 0 50 5 vcfg 0 15 1
+let outcm = (v(outp) + v(outn)) / 2
+let incm = (v(inp) + v(inn)) / 2
+let vin = v(probe) / 1e4
+wrdata ota_steps.txt v(tc) v(cfg) v(outp, outn) vin outcm incm
+destroy all
+option temp=27
+dc vcfg 0 15 1
+let outcm = (v(outp) + v(outn)) / 2
+let incm = (v(inp) + v(inn)) / 2
+let vin = v(probe) / 1e4
+wrdata ota_steps_27.txt v(tc) v(cfg) v(outp, outn) vin outcm incm
+.endc
+.end
