@@ -173,6 +173,54 @@ Common-mode margin read 10° low
 Driving the CMFB node directly gave about 10° too little margin, because the sense capacitors feed the drive forward to the outputs, which acts as a right-half-plane zero. The bench now takes the common-mode loop from three AC runs (the node driven, the node driven with the OTA's outputs held, and a current injected into those outputs), which separates the loop from the feed-forward path.
 
 
+Block runs of the error model
+-----------------------------
+
+The model bench (benches/model.py) runs six decks in benches/model through pirel/blocks.py and keeps their figures in blocks.npz beside the run. Each deck solves its block at 0 to 50 °C in 5 °C steps and at 27 °C, with the corner's process and supply. The runner refuses a table that is short, garbled or not finite, and checks every block against a second solution of the same points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - what it measures
+     - second solution
+   * - sc_int
+     - the eight capacitors, from the current that a 10 kHz source on each input plate drives into the OTA input on its side, through the block's own switches
+     - none, the network is linear
+   * - ota
+     - lowest DC gain over the chopper, the CMFB phase and input common modes of 0.40 and 0.65 V
+     - the gain must follow a smooth line in temperature
+   * - ptat
+     - ΔVBE with CHOP low and high
+     - a continuation sweep in temperature, within 10 µV
+   * - fe
+     - FE_P over the Nernst source from −0.07 to 0.47 V, FE_N over REFG from 0.13 to 0.27 V
+     - operating points at 0.2 V on both gates, within 20 µV
+   * - fe_noise
+     - output noise of FE_P − FE_N from 1 mHz to 1 GHz, with the DAC at code 128 and one C_in unit on each output
+     - plausibility of the operating point
+   * - trim_dac
+     - REFG at every code, loaded by the front end
+     - the codes from the top down at 25 °C, within 1 µV, and a strictly rising staircase
+
+Each deck draws its own mismatch, because the kit draws per instance in netlist order and the decks hold different devices. A seeded part in the model is therefore made of blocks from different draws of the same seed, which has the same statistics, but a block's figures cannot be compared across decks on a seed.
+
+The decks run with reltol 1e-6. At the sign-off's 1e-4 the PTAT core's operating points and its temperature sweep differed by 24 µV, and at 1e-6 by 0.04 µV, at less CPU time. rhigh gives exactly 4kTR in .noise (checked on one unit), so the DAC's ladder noise reaches REFG.
+
+OTA gain without operating points from scratch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first OTA deck took an operating point and an AC run at 0.1 Hz for every configuration and temperature, in the integrator loop of the ota bench. It needed 5.5 minutes of one core for 48 points, and many fell back to transient operating points, some of which gave gains of 624 and 1320 against 15,000. With the OTA alone each operating point still cost 0.2 to 0.4 s, and at the slow corner three transient operating points gave gains of 0.07 to 0.23.
+
+The deck now solves every configuration in one DC sweep, with temperature as the inner sweep, so that only the first point starts from scratch. The gain comes from a 20 mV step of the differential injection, whose output step is within 1/A of 20 mV while the loop holds. Three details matter:
+
+- The injection is split between the two inputs. On one input it moved the input common mode by 10 mV, which under mismatch moves the offset, and seed 2 read gains of −26,000 and +7,000 for one OTA.
+- The input difference is read through a bench amplifier of gain 10⁴, so that the solver's convergence test holds it to nanovolts. Without it, steps of a few microvolts were solved to a few percent.
+- Injections of ±2 mV scattered by 1 % from the AC gain at balance, and injections of ±20 mV read 1.3 % low at the slow corner, where the gain falls with the output's excursion. The deck's ±10 mV agrees with AC runs at balance within 0.6 % at tt, slow, fast and on seed 2 (25 °C, all eight configurations).
+
+At tt and 27 °C the deck reads 82.5 dB where the ota bench reads 82.0 dB (φ2, chopper low, 0.65 V). That bench's 1 TΩ shunt on every node loads the cascodes and accounts for 0.35 dB of it, since the OTA alone reads 82.2 dB with the shunt. The deck's lowest gain at tt, 81.4 dB, is at 50 °C. The upper input common mode gave the lower gain at every corner and temperature tried.
+
+
 Drawn PTAT core
 ---------------
 

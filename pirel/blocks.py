@@ -227,7 +227,7 @@ def read_noise(folder, vrl, vrh):
     return reference, psd
 
 
-def read_dac(folder):
+def read_dac(folder, vrl, vrh):
     folder = Path(folder)
     room = values(folder / "dac_levels_27.txt", 3, rows=CODES)
     grid = swept_rows(values(folder / "dac_levels.txt", 3), CODES, "dac_levels.txt")
@@ -237,6 +237,10 @@ def read_dac(folder):
     if not np.all(codes == np.arange(CODES)):
         raise SimulationError(f"trim_dac: codes are not 0 to {CODES - 1} in order")
     check_monotonic(levels)
+    if levels.min() < vrl - DAC_MARGIN or levels.max() > vrh + DAC_MARGIN:
+        raise SimulationError(
+            f"trim_dac: REFG spans {levels.min() * 1e3:.2f} to {levels.max() * 1e3:.2f} mV, outside VRL to VRH"
+        )
 
     # the codes again from the top down at 25 degC
     check = values(folder / "dac_check.txt", 3, rows=CODES)[::-1]
@@ -254,15 +258,14 @@ def read_dac(folder):
 
 def check_monotonic(levels):
     """Refuse a DAC whose level falls, or stands still, from one code to the next at any temperature."""
-    levels = np.asarray(levels, dtype=float)
-    steps = np.diff(levels, axis=-1)
+    levels = np.atleast_2d(np.asarray(levels, dtype=float))
+    steps = np.diff(levels, axis=1)
     if np.any(steps <= 0):
         row, code = np.argwhere(steps <= 0)[0]
-        where = f"at {TEMPERATURES[row]:g} degC " if levels.ndim == 2 and len(levels) == len(TEMPERATURES) else ""
+        where = f"at {TEMPERATURES[row]:g} degC " if len(levels) == len(TEMPERATURES) else ""
         raise SimulationError(
             f"trim_dac: not monotonic {where}from code {code} to {code + 1} "
-            f"({levels.reshape(-1, levels.shape[-1])[row, code] * 1e3:.4f} to "
-            f"{levels.reshape(-1, levels.shape[-1])[row, code + 1] * 1e3:.4f} mV)"
+            f"({levels[row, code] * 1e3:.4f} to {levels[row, code + 1] * 1e3:.4f} mV)"
         )
 
 
@@ -356,7 +359,7 @@ def run_blocks(folder, header, netlist, corner, process, vdd, seed):
                 for key in ("vrl", "vrh"):
                     if key not in figures:
                         raise SimulationError(f"the deck printed no {key}")
-                results[name] = (figures["vrl"], figures["vrh"], read_dac(folder))
+                results[name] = (figures["vrl"], figures["vrh"], read_dac(folder, figures["vrl"], figures["vrh"]))
             elif name == "fe_noise":
                 results[name] = folder
         except (SimulationError, ValueError) as error:
@@ -408,17 +411,17 @@ def summary(figures):
         for fe_p, fe_n in zip(figures.fe_p, figures.fe_n)
     ]
     result = {
-        "cbg_ratio": np.mean(caps.c_bg) / unit,
-        "cext_ratio": np.mean(caps.c_ext) / unit,
-        "cint_ratio": np.mean(caps.c_int) / unit,
+        "cbg_ratio": float(np.mean(caps.c_bg) / unit),
+        "cext_ratio": float(np.mean(caps.c_ext) / unit),
+        "cint_ratio": float(np.mean(caps.c_int) / unit),
         "ota_gain_db": 20 * math.log10(np.min(figures.ota_gain)),
-        "fe_offset_max_mv": 1e3 * np.max(np.abs(offsets)),
+        "fe_offset_max_mv": float(1e3 * np.max(np.abs(offsets))),
     }
     for celsius in (0.0, 50.0):
         index = int(np.argmin(np.abs(temps - celsius)))
         if temps[index] != celsius:
             raise ValueError(f"the figures hold no run at {celsius:g} degC")
-        result[f"dvbe_err_{int(celsius)}c_pct"] = error[index]
+        result[f"dvbe_err_{int(celsius)}c_pct"] = float(error[index])
     return result
 
 
@@ -447,20 +450,20 @@ def load(path):
     try:
         caps = Capacitors(**{name: tuple(float(side) for side in data.pop(f"caps_{name}")) for name in CAPACITORS})
         seed = data.pop("seed")
-        values_ = {}
+        entries = {}
         for field in fields(BlockFigures):
             if field.name in ("caps", "seed"):
                 continue
             value = data.pop(field.name)
             if field.name in ("corner", "process"):
-                values_[field.name] = str(value)
+                entries[field.name] = str(value)
             elif field.name in ("vdd", "vrl", "vrh"):
-                values_[field.name] = float(value)
+                entries[field.name] = float(value)
             else:
-                values_[field.name] = value
+                entries[field.name] = value
     except KeyError as missing:
         raise ValueError(f"{path} lacks {missing}") from None
     if data:
         raise ValueError(f"{path} holds unknown entries {sorted(data)}")
-    figures = BlockFigures(caps=caps, seed=int(seed[0]) if seed.size else None, **values_)
+    figures = BlockFigures(caps=caps, seed=int(seed[0]) if seed.size else None, **entries)
     return figures.check()

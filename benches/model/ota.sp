@@ -69,7 +69,7 @@ let supply = @vdd[dc]
 print supply
 
 * Every configuration runs in one sweep, with temperature as the inner sweep, so that only the first point
-* needs an operating point from scratch. Those are fragile in this loop and cost a thousand iterations.
+* needs an operating point from scratch. Those are fragile in this loop and cost several hundred iterations.
 dc temp 0 50 5 vcfg 0 15 1
 let outcm = (v(outp) + v(outn)) / 2
 let incm = (v(inp) + v(inn)) / 2

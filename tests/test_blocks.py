@@ -1,0 +1,366 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pirel import blocks
+from pirel.blocks import (
+    SWEPT,
+    TEMPERATURES,
+    check_monotonic,
+    deck_text,
+    load,
+    read_capacitors,
+    read_dac,
+    read_fe,
+    read_noise,
+    read_ota,
+    read_ptat,
+    save,
+    summary,
+)
+from pirel.figures import CODES, BlockFigures, Capacitors
+from pirel.logs import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "blocks"
+LSB = 0.12 / CODES
+
+
+def write_table(path, rows):
+    """Rows of vectors in ngspice's wrdata layout, each value after a scale column."""
+    with open(path, "w") as output:
+        for row in rows:
+            output.write(" ".join(f" {row[0]:.10e}  {value:.10e}" for value in row) + " \n")
+
+
+def ptat_case(tmp_path):
+    for name in ("ptat_op.txt", "ptat_sweep.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path
+
+
+def dac_levels(temperature):
+    return 0.14 + LSB * np.arange(CODES) + 1e-6 * temperature
+
+
+def write_dac(folder, levels_at=dac_levels):
+    write_table(folder / "dac_levels.txt", [(t, code, levels_at(t)[code]) for code in range(CODES) for t in SWEPT])
+    write_table(folder / "dac_levels_27.txt", [(27.0, code, levels_at(27.0)[code]) for code in range(CODES)])
+    write_table(folder / "dac_check.txt", [(25.0, code, levels_at(25.0)[code]) for code in reversed(range(CODES))])
+
+
+def ota_rows(temperatures, gain_of):
+    """Injection steps of every configuration, with the output moving 20 mV and the input 20 mV / A."""
+    rows = []
+    for config in range(16):
+        for temperature in temperatures:
+            gain = gain_of(config // 2, temperature)
+            output = 0.01 * (2 * (config % 2) - 1) * gain / (1 + gain)
+            rows.append((temperature, config, output, 0.002 + output / gain, 0.5, 0.65))
+    return rows
+
+
+def write_ota(folder, gain_of):
+    write_table(folder / "ota_steps.txt", ota_rows(SWEPT, gain_of))
+    write_table(folder / "ota_steps_27.txt", ota_rows([27.0], gain_of))
+
+
+def write_follower(folder, swept, room, gates, shift=0.3, coupling=0.0):
+    rows = [(t, gate, gate + shift, 0.5 + coupling * gate) for gate in gates for t in SWEPT]
+    write_table(folder / swept, rows)
+    write_table(folder / room, [(27.0, gate, gate + shift, 0.5 + coupling * gate) for gate in gates])
+
+
+def write_fe(folder, coupling=0.0):
+    write_follower(folder, "fe_p.txt", "fe_p_27.txt", np.linspace(-0.07, 0.47, 55), coupling=coupling)
+    write_follower(folder, "fe_n.txt", "fe_n_27.txt", np.linspace(0.13, 0.27, 15), shift=0.31)
+    write_table(folder / "fe_op.txt", [(t, 0.2, 0.2, 0.5, 0.51) for t in TEMPERATURES])
+
+
+def figures(**changes):
+    temps = TEMPERATURES.copy()
+    ideal = blocks.BOLTZMANN_OVER_CHARGE * (temps + 273.15) * math.log(24)
+    nernst = np.linspace(-0.07, 0.47, 55)
+    refg = np.linspace(0.13, 0.27, 15)
+    values = dict(
+        corner="tt",
+        process="tt",
+        vdd=1.2,
+        seed=None,
+        temps_c=temps,
+        vrl=0.14,
+        vrh=0.26,
+        caps=Capacitors((100e-15, 102e-15), (404e-15, 404e-15), (396e-15, 399.88e-15), (808e-15, 816.08e-15)),
+        dvbe_chop_low=ideal * 1.012,
+        dvbe_chop_high=ideal * 0.988,
+        ota_gain=np.full(temps.size, 10000.0),
+        nernst_grid=nernst,
+        fe_p=np.tile(nernst + 0.3, (temps.size, 1)),
+        refg_grid=refg,
+        fe_n=np.tile(refg + 0.3, (temps.size, 1)) + np.linspace(0, 1e-3, temps.size)[:, None],
+        dac_refg=np.tile(0.14 + LSB * np.arange(CODES), (temps.size, 1)),
+        noise_freq=np.logspace(-3, 9, 121),
+        noise_psd=np.full((temps.size, 121), 1e-14),
+    )
+    values.update(changes)
+    return BlockFigures(**values)
+
+
+# PTAT core
+
+
+def test_ptat_gives_its_table(tmp_path):
+    low, high = read_ptat(ptat_case(tmp_path))
+    assert low[0] == pytest.approx(0.0721, abs=1e-12)
+    assert high[0] == pytest.approx(0.0717, abs=1e-12)
+    assert (low + high)[TEMPERATURES == 27][0] / 2 == pytest.approx(0.08, abs=1e-12)
+
+
+def test_ptat_refuses_truncated_table(tmp_path):
+    folder = ptat_case(tmp_path)
+    lines = (folder / "ptat_op.txt").read_text().splitlines()
+    (folder / "ptat_op.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SimulationError, match="rows"):
+        read_ptat(folder)
+
+
+def test_ptat_refuses_garbled_line(tmp_path):
+    folder = ptat_case(tmp_path)
+    text = (folder / "ptat_sweep.txt").read_text().replace("7.2100000000e-02", "7.21000x0000e-02", 1)
+    (folder / "ptat_sweep.txt").write_text(text)
+    with pytest.raises(SimulationError, match="not numeric"):
+        read_ptat(folder)
+
+
+def test_ptat_refuses_nan(tmp_path):
+    folder = ptat_case(tmp_path)
+    text = (folder / "ptat_op.txt").read_text().replace("7.0400000000e-01", "nan", 1)
+    (folder / "ptat_op.txt").write_text(text)
+    with pytest.raises(SimulationError, match="not finite"):
+        read_ptat(folder)
+
+
+def test_ptat_refuses_disagreeing_sweep(tmp_path):
+    folder = ptat_case(tmp_path)
+    text = (folder / "ptat_sweep.txt").read_text().replace("7.3600000000e-02", "7.3650000000e-02", 1)
+    (folder / "ptat_sweep.txt").write_text(text)
+    with pytest.raises(SimulationError, match="disagree"):
+        read_ptat(folder)
+
+
+def test_ptat_refuses_false_point(tmp_path):
+    folder = ptat_case(tmp_path)
+    text = (folder / "ptat_op.txt").read_text().replace("7.0400000000e-01", "3.0000000000e-01", 1)
+    (folder / "ptat_op.txt").write_text(text)
+    with pytest.raises(SimulationError, match="false operating point"):
+        read_ptat(folder)
+
+
+def test_ptat_refuses_missing_table(tmp_path):
+    folder = ptat_case(tmp_path)
+    (folder / "ptat_sweep.txt").unlink()
+    with pytest.raises(SimulationError, match="no table"):
+        read_ptat(folder)
+
+
+# capacitors
+
+
+def test_capacitors_from_figures():
+    printed = {f"{name}_{side}": value for name, value in zip(("c_in", "c_bg", "c_ext", "c_int"), (1e-13, 4e-13, 4.1e-13, 8e-13)) for side in "pn"}
+    printed["c_bg_n"] = 2e-13
+    caps = read_capacitors(printed)
+    assert caps.c_bg == (4e-13, 2e-13)
+    assert caps.c_ext == (4.1e-13, 4.1e-13)
+
+
+@pytest.mark.parametrize("change", [{"c_int_n": None}, {"c_in_p": -1e-13}, {"c_ext_p": 1e-9}])
+def test_capacitors_refuse_missing_or_false(change):
+    printed = {f"{name}_{side}": 1e-13 for name in ("c_in", "c_bg", "c_ext", "c_int") for side in "pn"}
+    for key, value in change.items():
+        if value is None:
+            del printed[key]
+        else:
+            printed[key] = value
+    with pytest.raises(SimulationError):
+        read_capacitors(printed)
+
+
+# trim DAC
+
+
+def test_dac_gives_its_levels(tmp_path):
+    write_dac(tmp_path)
+    levels = read_dac(tmp_path, 0.14, 0.26)
+    assert levels.shape == (TEMPERATURES.size, CODES)
+    assert levels[6, 128] == pytest.approx(0.2 + 27e-6, abs=1e-9)
+    assert levels[0, 255] == pytest.approx(0.14 + 255 * LSB, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [1, 128, 255])
+def test_dac_refuses_a_step_down(tmp_path, code):
+    def levels_at(temperature):
+        levels = dac_levels(temperature)
+        if temperature == 40:
+            levels[code] = levels[code - 1] - 0.1e-3
+        return levels
+
+    write_dac(tmp_path, levels_at)
+    with pytest.raises(SimulationError, match=f"at 40 degC from code {code - 1} to {code}"):
+        read_dac(tmp_path, 0.14, 0.26)
+
+
+def test_dac_refuses_a_flat_step():
+    levels = np.tile(dac_levels(0), (2, 1))
+    levels[1, 77] = levels[1, 76]
+    with pytest.raises(SimulationError, match="not monotonic"):
+        check_monotonic(levels)
+
+
+def test_dac_refuses_disagreeing_check(tmp_path):
+    def check_level(temperature):
+        levels = dac_levels(temperature)
+        if temperature == 25:
+            levels[208] -= 4.5e-3 * 1e-3
+        return levels
+
+    write_dac(tmp_path)
+    write_table(
+        tmp_path / "dac_check.txt", [(25.0, code, check_level(25.0)[code]) for code in reversed(range(CODES))]
+    )
+    with pytest.raises(SimulationError, match="code 208"):
+        read_dac(tmp_path, 0.14, 0.26)
+
+
+def test_dac_refuses_levels_outside_references(tmp_path):
+    write_dac(tmp_path, lambda temperature: dac_levels(temperature) + 3e-3)
+    with pytest.raises(SimulationError, match="outside VRL to VRH"):
+        read_dac(tmp_path, 0.14, 0.26)
+
+
+def test_dac_refuses_missing_code(tmp_path):
+    write_dac(tmp_path)
+    lines = (tmp_path / "dac_levels_27.txt").read_text().splitlines()
+    (tmp_path / "dac_levels_27.txt").write_text("\n".join(lines[:100] + lines[101:]) + "\n")
+    with pytest.raises(SimulationError, match="rows"):
+        read_dac(tmp_path, 0.14, 0.26)
+
+
+# OTA
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_ota_takes_lowest_configuration(tmp_path, worst):
+    def gain_of(config, temperature):
+        gain = 20000 - 100 * temperature
+        return gain * (0.9 if config == worst else 1.0 + 0.01 * config)
+
+    write_ota(tmp_path, gain_of)
+    gains = read_ota(tmp_path)
+    assert gains == pytest.approx(0.9 * (20000 - 100 * TEMPERATURES), rel=1e-6)
+
+
+def test_ota_refuses_a_jump(tmp_path):
+    write_ota(tmp_path, lambda config, temperature: 300 if (config, temperature) == (3, 35) else 15000)
+    with pytest.raises(SimulationError, match="35 degC"):
+        read_ota(tmp_path)
+
+
+def test_ota_refuses_a_loop_that_did_not_hold(tmp_path):
+    write_ota(tmp_path, lambda config, temperature: 1.0)
+    with pytest.raises(SimulationError, match="did not follow"):
+        read_ota(tmp_path)
+
+
+# front end and noise
+
+
+def test_fe_gives_its_tables(tmp_path):
+    write_fe(tmp_path)
+    nernst, fe_p, refg, fe_n, coupling = read_fe(tmp_path)
+    assert nernst[0] == pytest.approx(-0.07) and nernst[-1] == pytest.approx(0.47)
+    assert fe_p.shape == (TEMPERATURES.size, 55) and fe_n.shape == (TEMPERATURES.size, 15)
+    assert fe_n[3, 7] == pytest.approx(refg[7] + 0.31)
+    assert coupling == 0
+
+
+def test_fe_refuses_coupled_followers(tmp_path):
+    write_fe(tmp_path, coupling=1e-4)
+    with pytest.raises(SimulationError, match="other follower"):
+        read_fe(tmp_path)
+
+
+def test_noise_gives_its_spectra(tmp_path):
+    frequency = np.logspace(-3, 9, 121)
+    write_table(tmp_path / "noise_op.txt", [(t, 0.2, 0.2, 0.5, 0.51) for t in TEMPERATURES])
+    with open(tmp_path / "noise_psd.txt", "w") as output:
+        for index, _ in enumerate(TEMPERATURES):
+            for f in frequency:
+                output.write(f" {f:.10e}  {(index + 1) * 1e-12 / f:.10e} \n")
+    grid, psd = read_noise(tmp_path, 0.14, 0.26)
+    assert grid == pytest.approx(frequency)
+    assert psd[2, 30] == pytest.approx(3e-12 / frequency[30])
+
+    lines = (tmp_path / "noise_psd.txt").read_text().splitlines()
+    (tmp_path / "noise_psd.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SimulationError, match="whole spectra"):
+        read_noise(tmp_path, 0.14, 0.26)
+
+
+# figures
+
+
+def test_summary_of_known_figures():
+    result = summary(figures())
+    assert result["cbg_ratio"] == pytest.approx(4.0)
+    assert result["cext_ratio"] == pytest.approx(3.94, abs=1e-12)
+    assert result["cint_ratio"] == pytest.approx(8.04, abs=1e-12)
+    assert result["ota_gain_db"] == pytest.approx(80.0)
+    assert result["dvbe_err_0c_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["fe_offset_max_mv"] == pytest.approx(1.0)
+
+
+def test_summary_sees_chopped_error_and_sign():
+    ideal = blocks.BOLTZMANN_OVER_CHARGE * (TEMPERATURES + 273.15) * math.log(24)
+    result = summary(figures(dvbe_chop_low=ideal * 1.02, dvbe_chop_high=ideal * 0.98 - ideal * 0.02))
+    assert result["dvbe_err_0c_pct"] == pytest.approx(-1.0)
+    assert result["dvbe_err_50c_pct"] == pytest.approx(-1.0)
+
+
+def test_figures_survive_save_and_load(tmp_path):
+    original = figures(seed=3)
+    save(original, tmp_path / "blocks.npz")
+    loaded = load(tmp_path / "blocks.npz")
+    assert loaded.seed == 3 and loaded.corner == "tt" and loaded.vrh == 0.26
+    assert loaded.caps == original.caps
+    assert np.array_equal(loaded.dac_refg, original.dac_refg)
+
+    save(figures(), tmp_path / "nominal.npz")
+    assert load(tmp_path / "nominal.npz").seed is None
+
+
+def test_load_refuses_incomplete_file(tmp_path):
+    save(figures(), tmp_path / "blocks.npz")
+    with np.load(tmp_path / "blocks.npz") as stored:
+        kept = {name: stored[name] for name in stored.files if name != "fe_n"}
+    np.savez(tmp_path / "broken.npz", **kept)
+    with pytest.raises(ValueError, match="fe_n"):
+        load(tmp_path / "broken.npz")
+
+
+def test_deck_keeps_title_first():
+    text = deck_text("ptat", "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("Pirel model figures")
+    assert lines[1] == '.include "/run/header.spice"'
+    assert lines[2] == '.include "/run/cells.spice"'
+    assert "set num_threads=1" in text
+
+
+def test_dac_refuses_a_step_down_in_one_staircase():
+    levels = dac_levels(0)
+    levels[10], levels[11] = levels[11], levels[10]
+    with pytest.raises(SimulationError, match="from code 10 to 11"):
+        check_monotonic(levels)

@@ -60,6 +60,8 @@ The one decision_flips cycle at the slow corner is not a comparator decision. Th
 
 The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.23 µA at the slow corner and 1.63 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
 
+The model bench runs its block decks (benches/model, Design notes, 'Block runs of the error model') and keeps their figures in blocks.npz, but the error model and its rows (temp_err_c, ph_err, ph_noise_rms, fs_max) are not built yet. In single-bench runs (`signoff sim`, not the sign-off above) the block runs took 15.5 to 19.2 s of one core at tt, slow and fast, nominal and on three seeds each, against the 90 s that the model's budget leaves them. Those runs read C_bg/C_in 3.993 to 4.003, a lowest OTA gain of 72.8 dB (fast, seed) to 82.6 dB, and a chopped ΔVBE error of −0.44 % to +0.44 % on the nominal part and +1.56 % to +3.34 % on the seeds, whose npn13G2 areas are drawn with a 10 % sigma.
+
 ## Sequencer
 
 | pin | direction | use |
