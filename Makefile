@@ -24,6 +24,15 @@ layout: gds
 plot: gds
 	$(PYTHON_EXE) layout/plot.py
 
+.PHONY: plots
+
+# the datasheet's curves from the model bench's block runs of the nominal part at each corner
+plots: rtl layout
+	for corner in tt slow fast; do \
+		signoff sim signoff/pirel.toml model --corner $$corner --samples 0 --out build/plots/$$corner; \
+	done
+	python3 doc/plots.py build/plots
+
 .PHONY: test
 
 test: rtl

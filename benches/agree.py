@@ -1,4 +1,4 @@
-"""Transistor half of the agreement bench: the convert deck at pH 4 through the sign-off's netlists."""
+"""Agreement bench: the convert deck at pH 4 through the sign-off's netlists, and the model on the same part."""
 
 import os
 import re
@@ -9,10 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pirel.blocks import run_blocks, save  # noqa: E402
 from pirel.logs import SimulationError, check_run, read_figures  # noqa: E402
+from pirel.model import conversion_count  # noqa: E402
+from pirel.sensor import NOMINAL  # noqa: E402
 
 PH = 4
 MODE = 0
+CYCLES = 128
+CODE = 128
 
 
 def environment_value(name):
@@ -44,9 +49,26 @@ def deck_text():
 
 def main():
     folder = Path(environment_value("SIGNOFF_DIR"))
+
+    # model of the same part from its own block runs
+    blocks = folder / "blocks"
+    blocks.mkdir(exist_ok=True)
+    figures = run_blocks(
+        blocks,
+        environment_value("SIGNOFF_HEADER"),
+        environment_value("SIGNOFF_NETLIST"),
+        environment_value("SIGNOFF_CORNER"),
+        environment_value("SIGNOFF_PROCESS"),
+        float(environment_value("SIGNOFF_VDD")),
+        None,
+    )
+    save(figures, folder / "blocks.npz")
+    temp_c = float(environment_value("SIGNOFF_TEMP"))
+    model_count = conversion_count(figures, NOMINAL, MODE, temp_c, CYCLES, ph=PH, code=CODE)
+
+    # transistors
     deck = folder / "agree.sp"
     deck.write_text(deck_text())
-
     log = folder / "agree.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -61,11 +83,13 @@ def main():
         if name not in figures:
             raise SimulationError(f"the convert deck printed no {name}, see {log}")
         print(f"{name} = {figures[name]:.6g}")
+    print(f"model_count = {model_count}")
+    print(f"count_diff = {model_count - int(round(figures['count']))}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, ValueError, OSError) as error:
         print(f"agree: {error}", file=sys.stderr)
         sys.exit(1)

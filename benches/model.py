@@ -1,4 +1,4 @@
-"""Block runs of the error model at the corner, kept beside the run, with a few of their figures."""
+"""Error model of one part at the corner: its block runs, the production procedure and the sweep."""
 
 import os
 import resource
@@ -9,7 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pirel.blocks import run_blocks, save, summary  # noqa: E402
+from pirel.calibration import sweep  # noqa: E402
 from pirel.logs import SimulationError  # noqa: E402
+from pirel.model import Converter  # noqa: E402
+from pirel.sensor import NOMINAL, draw_part  # noqa: E402
 
 
 def environment_value(name):
@@ -21,6 +24,11 @@ def environment_value(name):
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
 
 
@@ -44,6 +52,20 @@ def main():
     for name, value in summary(figures).items():
         print(f"{name} = {value:.6g}")
     print(f"blocks_cpu_s = {cpu:.2f}")
+
+    # the seed draws the sensor part as well as the mismatch
+    part = draw_part(figures.seed) if figures.seed is not None else NOMINAL
+    start = own_cpu()
+    result = sweep(Converter(figures, part))
+    model_cpu = own_cpu() - start
+
+    record = result.record
+    print(f"trim_code = {record.code}")
+    print(f"temp_err_c = {result.temp_err_c:.4f}")
+    print(f"ph_err = {result.ph_err:.4f}")
+    print(f"ph_noise_rms = {result.ph_noise_rms:.5f}")
+    print(f"fs_max = {result.fs_max:.4f}")
+    print(f"model_cpu_s = {model_cpu:.2f}")
 
 
 if __name__ == "__main__":

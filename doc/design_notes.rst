@@ -39,7 +39,7 @@ The strobe bench (benches/strobe.sp) found two more faults in the comparator.
 - The NAND set-reset latch hung directly on the StrongARM outputs loaded them by its stored state, so the outputs started each evaluation a few millivolts apart in the direction of the last decision. The comparator repeated its last decision for inputs up to 7 to 8 mV at tt (4 to 6 mV slow, 8 to 10 mV fast). Each output now drives one inverter, and the inverters drive a NOR set-reset latch, which gives equal loads whatever BS holds. The bench's decision_errors went from 2 to 0 at every corner.
 - The first whole-circuit runs with the new strobe had decision_flips of 2 at tt and up to 27 on mismatch seed 2, every flip 0.4 µs after a rising edge, where early φ1 rises. A run with the diagnostic OSDI build showed a Newton step of 1.9 ns across that edge throwing P1E's driver to 16 V, then the strobe and CKC nodes to 10 to 16 V and the set-reset latch's nodes to 62 V, from where the solve converged on the latch's other state. No physical path exists there, since CK holds both comparator clocks low. The gates' output nodes held only junction charge, so nothing held them within one step. With 5 fF of estimated wire load on every local net of clkgen, swlogic and the comparator, the same seed ran 16 cycles with no flip against three without the loads, at 6 % more Newton iterations.
 
-The loads did not remove the flip everywhere. The sign-off run of this circuit had one at the slow corner, 0.52 µs after rising edge 64 of the temperature conversion, again where early φ1 rises, with the count unchanged at 79 because the sequencer had sampled BS 5 ns after that edge. Two more settings were run on that conversion outside the sign-off. With 30 fF on the complementary phases (P1B, P2B, P1EB and P2EB) as well, the run stopped at a P2 edge at 1.11 ms. With 10 fF on every local net, the counted cycles were clear and the count was 79 again, but the latch still flipped at the same edge in an idle cycle before the conversion, so that setting only moved the flip and was not taken. The row decision_timing stays open with this record.
+The loads did not remove the flip everywhere. The sign-off run of this circuit had one at the slow corner, 0.52 µs after rising edge 64 of the temperature conversion, again where early φ1 rises, with the count unchanged at 79 because the sequencer had sampled BS 5 ns after that edge. Two more settings were run on that conversion outside the sign-off. With 30 fF on the complementary phases (P1B, P2B, P1EB and P2EB) as well, the run stopped at a P2 edge at 1.11 ms. With 10 fF on every local net, the counted cycles were clear and the count was 79 again, but the latch still flipped at the same edge in an idle cycle before the conversion, so that setting only moved the flip and was not taken. The row decision_timing stays open with this record. The same slow temperature conversion at reltol 1e-4 (Conversion time) had no flip and the same count, which supports a numerical cause. It takes twice the CPU time, so it is not a setting for CI.
 
 Whole-circuit run stopped in the solver
 ---------------------------------------
@@ -129,6 +129,8 @@ Each trial below ran 15 cycles of pH 7 at tt (12 after the three reset cycles) w
      - 141 s
    * - charge tolerance 1e-15 C with 20 fF on the switch drives
      - 109 s and completed, with two failed solves
+
+The kept deck's relative tolerance of 1e-3 was checked against 1e-4, the sign-off's own, on the same inputs with nothing else changed (runs outside CI, run directly in ngspice on the decks that `signoff sim` wrote). pH 4 and pH 7 at tt counted 32 and 64, and the temperature conversion at the slow corner 79, exactly as at 1e-3, with decision_flips 0 in all three. Each took 40 to 43 minutes of one core (2380 to 2558 s), about twice as long as at 1e-3.
 
 Trapezoidal integration halves the time, so it was run again on the present circuit (wire loads, NOR latch, extracted PTAT core) as whole 128-cycle conversions with `signoff sim`, with only the deck's method changed:
 
@@ -240,6 +242,8 @@ The deck now solves every configuration in one DC sweep, with temperature as the
 - The injection is split between the two inputs. On one input it moved the input common mode by 10 mV, which under mismatch moves the offset, and seed 2 read gains of −26,000 and +7,000 for one OTA.
 - The input difference is read through a bench amplifier of gain 10⁴, so that the solver's convergence test holds it to nanovolts. Without it, steps of a few microvolts were solved to a few percent.
 - Injections of ±2 mV scattered by 1 % from the AC gain at balance, and injections of ±20 mV read 1.3 % low at the slow corner, where the gain falls with the output's excursion. The deck's ±10 mV agrees with AC runs at balance within 0.6 % at tt, slow, fast and on seed 2 (25 °C, all eight configurations).
+
+The first sign-off run of the model rows at the slow corner failed on mismatch sample 4, where the runner refused the OTA gain at 27 °C as 3.3 % off the line between 25 and 30 °C. The 27 °C points had been solved in a sweep of their own over the configurations, so each one started from a different switch state, and all eight scattered by 1 to 3 % against their neighbours, while the 5 °C sweep stayed within 0.3 %. The deck now sweeps temperature in 1 °C steps (2 s of CPU) and takes 27 °C from that sweep, and the 30 runs at the three corners then passed the check.
 
 At tt and 27 °C the deck reads 82.5 dB where the ota bench reads 82.0 dB (φ2, chopper low, 0.65 V). That bench's 1 TΩ shunt on every node loads the cascodes and accounts for 0.35 dB of it, since the OTA alone reads 82.2 dB with the shunt. The deck's lowest gain at tt, 81.4 dB, is at 50 °C. The upper input common mode gave the lower gain at every corner and temperature tried.
 

@@ -41,12 +41,12 @@ The plan was reviewed against the specification before any design work, and the 
      - An OTA cascode slip could not fail a model row, because the fits absorb finite gain.
      - verification gap
      - The model's fault is C_bg wired with 2 units instead of 4, and a project row holds the OTA gain at 70 dB.
-     - Comes with the error model.
+     - Fault cbg_two_units on the full_scale row (built; a patched copy read 0.99 against 0.6 at tt), which works because the model bench measures the capacitors through the block's own switches, and the ota_gain row (built, met).
    * - R7
      - The budget left out the quantization of the calibration insertions.
      - costs margin
      - 4096-cycle insertions at 5 °C and 45 °C.
-     - Comes with the error model.
+     - pirel/calibration.py and tests/test_calibration.py (the recovery bound carries one count on each 4096-cycle insertion through the fit), and the model rows over 10 seeded parts at 3 corners (built, met, −0.14 °C and −0.010 pH worst).
    * - R8
      - No transistor run had an offset, so a stuck OTA chopper gave the same counts as a working one.
      - verification gap

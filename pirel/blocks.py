@@ -18,11 +18,12 @@ SENSOR = ROOT / "benches" / "sensor.spice"
 TEMPERATURES = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50], dtype=float)
 SWEPT = np.arange(0, 51, 5, dtype=float)
 ROOM = 27.0
+OTA_SWEPT = np.arange(0, 51, 1, dtype=float)
 
 # deck names with the tables that each one writes
 RUNS = {
     "sc_int": (),
-    "ota": ("ota_steps.txt", "ota_steps_27.txt"),
+    "ota": ("ota_steps.txt",),
     "ptat": ("ptat_op.txt", "ptat_sweep.txt"),
     "fe": ("fe_p.txt", "fe_p_27.txt", "fe_n.txt", "fe_n_27.txt", "fe_op.txt"),
     "fe_noise": ("noise_op.txt", "noise_psd.txt"),
@@ -291,14 +292,13 @@ def ota_gains(rows, what):
 
 def read_ota(folder):
     folder = Path(folder)
-    table = values(folder / "ota_steps.txt", 6, rows=2 * OTA_CONFIGURATIONS * len(SWEPT))
-    swept = table.reshape(2 * OTA_CONFIGURATIONS, len(SWEPT), 6)
+    table = values(folder / "ota_steps.txt", 6, rows=2 * OTA_CONFIGURATIONS * len(OTA_SWEPT))
+    swept = table.reshape(2 * OTA_CONFIGURATIONS, len(OTA_SWEPT), 6)
     for row in swept:
-        expect_temperatures(row[:, 0], SWEPT, "ota_steps.txt")
-    room = values(folder / "ota_steps_27.txt", 6, rows=2 * OTA_CONFIGURATIONS)
-    expect_temperatures(room[:, 0], np.full(len(room), ROOM), "ota_steps_27.txt")
+        expect_temperatures(row[:, 0], OTA_SWEPT, "ota_steps.txt")
 
-    gains = with_room(ota_gains(swept, "ota_steps.txt").T, ota_gains(room[:, None, :], "ota_steps_27.txt")[:, 0])
+    columns = np.searchsorted(OTA_SWEPT, TEMPERATURES)
+    gains = ota_gains(swept, "ota_steps.txt").T[columns]
     check_smooth(gains)
     return gains.min(axis=1)
 

@@ -7,6 +7,7 @@ import pytest
 
 from pirel import blocks
 from pirel.blocks import (
+    OTA_SWEPT,
     SWEPT,
     TEMPERATURES,
     check_monotonic,
@@ -63,8 +64,7 @@ def ota_rows(temperatures, gain_of):
 
 
 def write_ota(folder, gain_of):
-    write_table(folder / "ota_steps.txt", ota_rows(SWEPT, gain_of))
-    write_table(folder / "ota_steps_27.txt", ota_rows([27.0], gain_of))
+    write_table(folder / "ota_steps.txt", ota_rows(OTA_SWEPT, gain_of))
 
 
 def write_follower(folder, swept, room, gates, shift=0.3, coupling=0.0):

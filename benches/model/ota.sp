@@ -70,17 +70,12 @@ print supply
 
 * Every configuration runs in one sweep, with temperature as the inner sweep, so that only the first point
 * needs an operating point from scratch. Those are fragile in this loop and cost several hundred iterations.
-dc temp 0 50 5 vcfg 0 15 1
+* The sweep steps by 1 degC so that 27 degC lies on it. Solved on its own, each configuration's step at
+* 27 degC came out up to 3 % off its neighbours.
+dc temp 0 50 1 vcfg 0 15 1
 let outcm = (v(outp) + v(outn)) / 2
 let incm = (v(inp) + v(inn)) / 2
 let vin = v(probe) / 1e4
 wrdata ota_steps.txt v(tc) v(cfg) v(outp, outn) vin outcm incm
-destroy all
-option temp=27
-dc vcfg 0 15 1
-let outcm = (v(outp) + v(outn)) / 2
-let incm = (v(inp) + v(inn)) / 2
-let vin = v(probe) / 1e4
-wrdata ota_steps_27.txt v(tc) v(cfg) v(outp, outn) vin outcm incm
 .endc
 .end

@@ -1,0 +1,247 @@
+Pirel pH-to-digital macro
+=========================
+
+Pirel converts the potential of an extended-gate pH sensor (EGFET) into a count, and it also reports its own temperature. It is a hard macro for an ingestible capsule on IHP SG13G2, built from sg13_lv devices, and it runs from one 1.14 to 1.26 V rail and a 32.768 kHz clock. After a production trim at two bath temperatures it reads pH 4 to 10 over 0 to 50 °C.
+
+The converter is ratiometric against a PTAT voltage. The sensor's Nernst slope is proportional to absolute temperature, and so is ΔVBE of a bipolar pair, so a pH conversion against 4·ΔVBE gives a count whose slope does not move with temperature. A second conversion of ΔVBE against the 120 mV between the bench references VRL and VRH gives the temperature, which the calibration needs for the sensor's offset term.
+
+.. image:: ptat_core_layout.png
+   :width: 300
+
+The picture shows the drawn PTAT core (layout/ptat_core.py), 25 npn13G2 as a 5×5 array with the centre device against the other 24, surrounded by dummies and a guard ring.
+
+How it works
+------------
+
+The sensor's extended gate drives one PMOS source follower of the front end, and the trim DAC drives a matched reference follower. The difference of the two follower outputs is the converter input V_in. A fully differential switched-capacitor integrator (C_in = 1, C_bg = 4, C_ext = 4 and C_int = 8 units of 100 fF cap_cmim) with a chopped folded-cascode OTA and a StrongARM comparator forms a first-order incremental ΔΣ converter. The sequencer resets the integrator, counts N cycles, swaps the PTAT core's current sources and the OTA's inputs and outputs at mid-conversion, and counts the comparator's ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode (MODE)
+     - integrated each cycle
+     - reference
+     - result
+   * - pH (0)
+     - C_in·V_in
+     - ∓C_bg·ΔVBE by the bit
+     - μ' = (2M − N)/N = V_in/(4·ΔVBE)
+   * - temperature (1)
+     - C_bg·ΔVBE
+     - −C_ext·Vext when the bit is 1
+     - μ_T = M/N = ΔVBE/Vext
+
+A cycle is φ1 while CLK is high and φ2 while it is low. The comparator decides in the non-overlap gap after φ1, on the integrator output that has held since the last φ2, and its latch holds BS for the rest of the cycle. The sequencer samples BS at the next rising edge. A conversion of N cycles takes N + 1 clock periods (cycle 0 resets the integrator), so 3.9 ms for N = 128, 31.3 ms for N = 1024 and 125 ms for N = 4096.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+   * - CLK
+     - in
+     - 32.768 kHz, a cycle opens at the rising edge
+   * - RST_N
+     - in
+     - sequencer reset, active low
+   * - START
+     - in
+     - starts a conversion, seen as a level while idle
+   * - MODE
+     - in
+     - 0 pH, 1 temperature, latched at START
+   * - LEN[1:0]
+     - in
+     - 0, 1, 2 and 3 select 128, 1024, 4096 and 4096 cycles
+   * - TRIM[7:0]
+     - in
+     - trim DAC code, REFG = VRL + code·Vext/256
+   * - IBIAS
+     - in
+     - 100 nA, sunk into an NMOS diode
+   * - VRL, VRH
+     - in
+     - Vb − 60 mV and Vb + 60 mV, with Vb = 0.2 V
+   * - EG
+     - in
+     - extended gate of the sensor
+   * - COUNT[12:0]
+     - out
+     - ones of the last conversion
+   * - DONE, BUSY
+     - out
+     - count valid, converting
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply VDD
+     - 1.14 to 1.26 V
+   * - temperature
+     - 0 to 50 °C
+   * - clock
+     - 32.768 kHz
+   * - bias current into IBIAS
+     - 100 nA
+   * - references VRL and VRH
+     - 0.14 V and 0.26 V
+   * - sensor
+     - about 55 mV/pH at 25 °C, pH0 near 7, offset up to ±40 mV, through a source impedance of 100 MΩ with 1 pF on EG
+
+Calibration
+-----------
+
+Each part is trimmed and calibrated once, as a tester would do it, in a pH 7 and a pH 4 buffer at two bath temperatures, T1 = 5 °C and T2 = 45 °C.
+
+1. In pH 7 at T1, the DAC code is searched by successive approximation on the sign of 1024-cycle pH conversions, and the code and its two neighbours are compared on 4096-cycle conversions. The one that reads nearest N/2 is kept.
+2. At the kept code, three insertions each take a 4096-cycle pH conversion and a 4096-cycle temperature conversion: pH 7 at T1, pH 7 at T2 and pH 4 at T2.
+3. The two bath temperatures fit T = a·μ_T + b.
+4. With ΔV_i = 4·μ'_i·μ_T,i·Vext, the insertions give ΔV_i = A·T_i·(pH_i − pH0) + Vos, a linear system in A, A·pH0 and Vos.
+5. The code, a, b, A, pH0 and Vos are stored as one record.
+
+In use, a reading takes a 1024-cycle pH conversion and a 4096-cycle temperature conversion, and
+
+    T = a·μ_T + b,   pH = pH0 + (4·μ'·μ_T·Vext − Vos)/(A·T)
+
+so ΔVBE itself cancels and only the temperature reading enters the pH. The procedure is pirel/calibration.py, and it stops with an error when an insertion is missing.
+
+Specification
+-------------
+
+Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml`), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from `signoff sim signoff/pirel.toml model --corner C --samples 10` at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - slow
+     - fast
+     - view
+   * - temperature error after calibration, 0 to 50 °C
+     - ±1.0 °C
+     - −0.14 to +0.10 °C
+     - −0.13 to +0.09 °C
+     - −0.13 to +0.11 °C
+     - model, 10 parts
+   * - pH error after calibration, pH 4 to 10, 0 to 50 °C, 1024 cycles
+     - ±0.1 pH
+     - −0.009 to +0.009
+     - −0.010 to +0.009
+     - −0.009 to +0.009
+     - model, 10 parts
+   * - pH noise of a 1024-cycle reading (estimate from .noise and kT/C)
+     - 0.02 pH rms
+     - 0.00096
+     - 0.00095
+     - 0.00098
+     - model, 10 parts
+   * - largest share of full scale in a pH conversion
+     - 0.6
+     - 0.546
+     - 0.546
+     - 0.545
+     - model, 10 parts
+   * - residual offset at the converter input after trim
+     - ±1 mV
+     - within −0.149 to +0.343 mV over the three corners
+     -
+     -
+     - schematic, 30 parts a corner
+   * - trim DAC DNL
+     - ±0.8 LSB
+     - 0.699 and −0.614 LSB worst over the three corners
+     -
+     -
+     - schematic, 30 parts a corner
+   * - trim DAC LSB
+     - 0.46 to 0.48 mV
+     - 0.4684 to 0.4686 mV over the three corners
+     -
+     -
+     - schematic, 30 parts a corner
+   * - chopped ΔVBE against (kT/q)·ln 24, 0 and 50 °C
+     - ±1 %
+     - −0.440 to +0.442 % over the three corners
+     -
+     -
+     - extracted
+   * - 128-cycle pH 4, 7 and 10, count minus ideal
+     - ±3 counts
+     - +0.33, 0.00, −0.33
+     -
+     -
+     - transistors
+   * - 128-cycle pH 4, count minus ideal
+     - ±3 counts
+     - +0.33
+     - +0.33
+     - +0.33
+     - transistors
+   * - 128-cycle temperature, count minus ideal
+     - ±3 counts
+     - +0.32 (88)
+     - −0.79 (79)
+     - +0.60 (95)
+     - transistors
+   * - supply current while converting
+     - 5 µA at tt
+     - 1.37 µA
+     - 1.23 µA
+     - 1.63 µA
+     - transistors
+   * - OTA phase margin, lowest over its switch configurations
+     - 60°
+     - 88.5° worst over the three corners
+     -
+     -
+     - schematic
+
+The temperature error is mostly the quantization of the 4096-cycle readings, which is 0.11 K a count (see the saw-tooth in the plot below), and the pH error mostly that of the 1024-cycle reading and of the insertions. The transistor counts are the counts themselves, not calibrated readings, and they are held to the ideal count of the sensor voltage against 4·(kT/q)·ln 24. Three mismatch seeds at tt read +0.33, +1.33 and +0.33 counts at pH 4, because the kit's 10 % area spread of npn13G2 moves ΔVBE of each part, which the calibration takes up as a gain error. The ΔVBE row is at the nominal part, since the same spread would move it by several percent and chopping does not remove it.
+
+The model's 128-cycle pH 4 count at each corner is compared with the transistors' in the agreement bench, whose count_diff (model minus transistors) is held within ±1 count.
+
+Supply current and energy
+-------------------------
+
+The supply current is the mean current from VDD while converting, at 1.2 V: 1.37 µA in pH mode and 1.36 µA in temperature mode at tt. The bench's IBIAS (100 nA) and the reference currents (at most 0.29 µA from VRH into the DAC, at the fast corner) come from their own sources and are not in it. The sequencer adds at most 0.29 µW (the flow's power report at its slow library corner, 1.08 V and 125 °C), most of it leakage.
+
+A reading takes a 1024-cycle pH conversion and a 4096-cycle temperature conversion, 5122 clock periods or 156 ms. From VDD at 1.2 V and tt this is 1.65 µW for 156 ms, or 258 nJ, plus at most 45 nJ for the sequencer.
+
+Curves
+------
+
+The curves are made by `make plots` (doc/plots.py), which runs the model bench on the nominal part (slope 55 mV/pH, pH0 = 7, no offset) at each corner and draws from its block figures.
+
+.. image:: count_ph.png
+
+Count of a 1024-cycle pH conversion at the trimmed code, at 0, 27 and 50 °C (model, tt). The three lines lie on each other, since the Nernst slope and ΔVBE are both proportional to absolute temperature.
+
+.. image:: temperature_error.png
+
+Temperature reading after the two-point calibration, minus the bath temperature (model).
+
+.. image:: ph_error.png
+
+pH reading after the procedure, minus the buffer's pH, at 0, 25 and 50 °C (model, tt).
+
+.. image:: dac_dnl.png
+
+DNL of the trim DAC at tt and 27 °C, from the model bench's DAC run of the nominal part (schematic).
+
+.. image:: dvbe.png
+
+Chopped ΔVBE of the extracted PTAT core against (kT/q)·ln 24 (model bench's PTAT runs, nominal part).

@@ -60,7 +60,23 @@ The one decision_flips cycle at the slow corner is not a comparator decision. Th
 
 The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.23 µA at the slow corner and 1.63 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
 
-The model bench runs its block decks (benches/model, Design notes, 'Block runs of the error model') and keeps their figures in blocks.npz, but the error model and its rows (temp_err_c, ph_err, ph_noise_rms, fs_max) are not built yet. In single-bench runs (`signoff sim`, not the sign-off above) the block runs took 15.5 to 19.2 s of one core at tt, slow and fast, nominal and on three seeds each, against the 90 s that the model's budget leaves them. Those runs read C_bg/C_in 3.993 to 4.003, a lowest OTA gain of 72.8 dB (fast, seed) to 82.6 dB, and a chopped ΔVBE error of −0.44 % to +0.44 % on the nominal part and +1.56 % to +3.34 % on the seeds, whose npn13G2 areas are drawn with a 10 % sigma.
+## Error model and calibration
+
+The error model (pirel/model.py) converts cycle by cycle, from figures that the model bench takes from block runs at the corner's process and supply (benches/model, Design notes, 'Block runs of the error model'): the capacitors through their own switches, the OTA's lowest DC gain as integrator leakage, ΔVBE in both chopper states, both follower transfers, REFG at all 256 codes, and the followers' noise from .noise. The production procedure (pirel/calibration.py) trims the DAC at pH 7 and 5 °C, takes the three insertions, fits temperature and solves A, pH0 and Vos, and the bench then reads pH 4 to 10 at 0 to 50 °C. doc/datasheet.rst gives the procedure and the curves.
+
+These figures come from `signoff sim signoff/pirel.toml model --corner C --samples 10` at tt, slow and fast on this commit's circuit (10 seeded parts a corner, model view):
+
+| row | limit | worst figure |
+|---|---|---|
+| temperature after calibration | ±1.0 °C | −0.140 °C (tt, seed 10), −0.130 (slow), −0.130 (fast) |
+| pH after the procedure, 1024 cycles | ±0.1 pH | −0.0103 (slow, seed 2), −0.0093 (tt), −0.0089 (fast) |
+| pH noise of a 1024-cycle reading, estimate from .noise and kT/C | 0.02 pH | 0.00098 (fast) |
+| largest share of full scale | 0.6 | 0.546 |
+| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt (`signoff sim signoff/pirel.toml agree --corner tt`, 32 and 32) |
+
+The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15.4 to 24.8 s of one core for its block runs and 5.5 s at most for the procedure and the sweep. The planted fault cbg_two_units (C_bg of 2 units a side) reads C_bg/C_in as 2.0 and moves the full-scale figure to 0.99, which fails the row (a run of the patched copy at tt, 2 seeds).
+
+`make plots` draws the datasheet's curves (doc/plots.py, which needs matplotlib, unlike CI).
 
 ## Sequencer
 
@@ -119,6 +135,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scri
 | `make test` | builds the d_cosim image of the sequencer and runs the unit tests |
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 | `signoff sim signoff/pirel.toml flow` | runs the sequencer through the OpenROAD flow and prints its routing, slack and power figures (about 80 s) |
+| `make plots` | runs the model bench on the nominal part at tt, slow and fast and draws the datasheet's PNG curves into doc/ (about a minute, needs matplotlib) |
 | `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (45 minutes on three shared cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
