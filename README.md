@@ -14,7 +14,7 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion takes 21 to 25 minutes of one core in CI, where the sign-off runs eight of them at a time on eight cores, and the whole of CI took 49 minutes (2924 s). The plan allows 10 minutes for a conversion, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion takes 21 to 25 minutes of one core in CI, where the sign-off runs eight of them at a time on eight cores, and the whole of CI took 48 minutes (2851 s, on b46df51). The plan allows 10 minutes for a conversion, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
 
 The comparator now evaluates only in the non-overlap gap after φ1, on the held integrator output, and is precharged from late φ2 (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the counted cycles in which BS is not constant from 100 ns before to 1 µs after the sampling edge. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
@@ -72,7 +72,7 @@ These figures come from `signoff sim signoff/pirel.toml model --corner C --sampl
 | pH after the procedure, 1024 cycles | ±0.1 pH | −0.0103 (slow, seed 2), −0.0093 (tt), −0.0089 (fast) |
 | pH noise of a 1024-cycle reading, estimate from .noise and kT/C | 0.02 pH | 0.00098 (fast) |
 | largest share of full scale | 0.6 | 0.546 |
-| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt (`signoff sim signoff/pirel.toml agree --corner tt`, 32 and 32) |
+| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt, slow and fast (the sign-off run in CI on b46df51, 32 and 32 at each) |
 
 The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15.4 to 24.8 s of one core for its block runs and 5.5 s at most for the procedure and the sweep. The planted fault cbg_two_units (C_bg of 2 units a side) reads C_bg/C_in as 2.0 and moves the full-scale figure to 0.99, which fails the row (a run of the patched copy at tt, 2 seeds).
 
