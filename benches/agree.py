@@ -1,6 +1,5 @@
 """Agreement bench: the convert deck at pH 4 through the sign-off's netlists, and the model on the same part."""
 
-import os
 import re
 import subprocess
 import sys
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pirel.blocks import run_blocks, save  # noqa: E402
-from pirel.logs import SimulationError, check_run, read_figures  # noqa: E402
+from pirel.logs import SimulationError, check_run, environment_value, read_figures  # noqa: E402
 from pirel.model import conversion_count  # noqa: E402
 from pirel.sensor import NOMINAL  # noqa: E402
 
@@ -18,13 +17,6 @@ PH = 4
 MODE = 0
 CYCLES = 128
 CODE = 128
-
-
-def environment_value(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SimulationError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def deck_text():

@@ -10,16 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from pirel.blocks import run_blocks, save, summary  # noqa: E402
 from pirel.calibration import sweep  # noqa: E402
-from pirel.logs import SimulationError  # noqa: E402
+from pirel.logs import SimulationError, environment_value  # noqa: E402
 from pirel.model import Converter  # noqa: E402
 from pirel.sensor import NOMINAL, draw_part  # noqa: E402
-
-
-def environment_value(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SimulationError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def children_cpu():

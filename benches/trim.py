@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pirel.logs import SimulationError, check_log, read_table  # noqa: E402
+from pirel.logs import SimulationError, check_log, environment_value, read_table  # noqa: E402
 from pirel.ratio import incremental_count  # noqa: E402
 from pirel.sensor import draw_part  # noqa: E402
 from pirel.trim import search_code  # noqa: E402
@@ -90,13 +90,6 @@ class NeedCode(Exception):
     def __init__(self, code):
         super().__init__(f"code {code} is not simulated")
         self.code = code
-
-
-def environment_value(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise SimulationError(f"{name} is not set; the trim bench runs under signoff")
-    return value.strip()
 
 
 class Bench:

@@ -1,6 +1,7 @@
 """Figures, failures and tables in ngspice output."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -9,6 +10,14 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     pass
+
+
+def environment_value(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
 
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
