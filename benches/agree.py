@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pirel.blocks import run_blocks, save  # noqa: E402
+from pirel.conversion import run_figures  # noqa: E402
 from pirel.logs import SimulationError, check_run, environment_value, read_figures  # noqa: E402
 from pirel.model import conversion_count  # noqa: E402
 from pirel.sensor import NOMINAL  # noqa: E402
@@ -75,6 +76,8 @@ def main():
         if name not in figures:
             raise SimulationError(f"the convert deck printed no {name}, see {log}")
         print(f"{name} = {figures[name]:.6g}")
+    for name, value in run_figures(folder, log.name, deck.name).items():
+        print(f"{name} = {value:.6g}")
     print(f"model_count = {model_count}")
     print(f"count_diff = {model_count - int(round(figures['count']))}")
 

@@ -11,7 +11,6 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 BTEMP TEMP_C 0 V=temper
 BMODE MODE_PAR 0 V={mode}
 BPH PH_PAR 0 V={ph}
-BSEQ SEQ_PAR 0 V={tseq}
 * The supply ramps up over 10 us in 0.5 us segments, so that the solver takes short steps while the logic
 * passes through its low-supply states. The bench's other sources follow it.
 VDD VDD 0 PWL(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd} 3u {0.3*vdd}
@@ -84,18 +83,26 @@ XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 * A relative tolerance of 1e-3 halves the run time against the project's 1e-4, and the charge tolerance is
 * scaled to the circuit's femtocoulomb charges. The 1 TOhm shunt gives the nearly floating PSP noise and rhigh
 * thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm.
-* The step is held to 0.1 us. PSP and r3_cmc have no voltage limiting in ngspice, and a Newton solve that fails
-* after a long step into a phase edge is retried from its own last iterate, where these models can return NaN.
-.options reltol=1e-3 chgtol=1e-16 rshunt=1e12
+* PSP and r3_cmc have no voltage limiting in ngspice, and a Newton solve that fails after a long step is
+* retried from its own last iterate, where these models can return NaN. The pace source therefore puts a
+* breakpoint every 0.2 us until the second clock edge, so that the OTA's loop starts under short steps. After
+* that every phase edge follows a clock edge within a microsecond, so the steps are short there anyway.
+.options reltol=1e-3 chgtol=3e-16 rshunt=1e12
+VPACE PACE 0 PULSE(0 1m 0 0.2u 0.2u 0.2u 0.6u {ceil(2*tclk/0.6u)})
+RPACE PACE 0 1meg
 .param tstop={(3+8*mode)*tclk + 130.5*tclk}
-.tran 0.1u {tstop} 0 0.1u
+.tran 0.1u {tstop} 0 2u
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present. This restores ngspice's own default of 7.
 set xtrtol=7
-save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(SEQ_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
+save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
 + v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
 run
+rusage traniter
+rusage tranpoints
+rusage accept
+rusage rejected
 let tclk = 1/32768
 * the supply ramps from 0 V, so take its settled value
 let vsup = vecmax(v(VDD))
@@ -139,11 +146,11 @@ let idd = -iavg*1e6
 let vin = vinavg*1e3
 let dvbe = dvbeavg*1e3
 
-* BS around the counted edges, for the post script
-let first = tc + 1.5*tclk
-let seqdelay = v(SEQ_PAR)[0]
+* BS over every cycle from the first clock edge, and the run's length, for the post script
+let last = length(time) - 1
+let runcycles = time[last]/tclk
 wrdata decision.txt v(CLK) v(BS)
-echo "$&first $&seqdelay $&vsup" > sampling.txt
+echo "$&tclk $&tclk $&runcycles $&vsup" > sampling.txt
 if tdone > 0
   echo "code_err = $&code_err"
   echo "idd_ua = $&idd"

@@ -44,11 +44,11 @@ RRH VRHS VRH 20k
 XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA bias
 RFEL IB_FE VDD 1meg
 RPTL IB_PTAT VDD 1meg
-XCLK VDD VSS CLK P1 P1B P2 P2B P1E P1EB P2E P2EB CKC PREB clkgen
-XSW VDD VSS P1 P1B P2 BS REF_SEL INT_RST CHOP SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB RSTD RSTDB CHOPD CHOPDB swlogic
-XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB P1E P1EB P2E P2EB RSTD RSTDB sc_int
-XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P1B P2 P2B CHOPD CHOPDB OTA_VCMFB OTA_VBN ota
-XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS comparator
+XCLK VDD VSS CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XSW VDD VSS P1 P1B P2 P2B BS BSB REF_SEL CHOP SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
+XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN P1 P1B P2 P2B SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH P1E P2E INT_RST REF_SEL REFB sc_int
+XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P1B P2 P2B CHOP CHOPB OTA_VCMFB OTA_VBN ota
+XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
 
 * core wire loads
 XWC1 P1 VSS cparasitic c=30f
@@ -58,6 +58,9 @@ XWC4 P2E VSS cparasitic c=30f
 XWC5 CKC VSS cparasitic c=20f
 XWC15 PREB VSS cparasitic c=20f
 XWC6 BS VSS cparasitic c=50f
+XWC16 BSB VSS cparasitic c=50f
+XWC17 P1B VSS cparasitic c=30f
+XWC18 P2B VSS cparasitic c=30f
 XWC7 FE_P VSS cparasitic c=40f
 XWC8 FE_N VSS cparasitic c=40f
 XWC9 VBE1 VSS cparasitic c=40f

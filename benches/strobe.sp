@@ -34,11 +34,10 @@ EINP OTA_OUTP CM DIF 0 0.5
 EINN OTA_OUTN CM DIF 0 -0.5
 
 * clock generator, switch logic and comparator as in the analog top
-XCLK VDD 0 CLK P1 P1B P2 P2B P1E P1EB P2E P2EB CKC PREB clkgen
-XSW VDD 0 P1 P1B P2 BS REF_SEL INT_RST CHOP
-+ SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB
-+ RSTD RSTDB CHOPD CHOPDB swlogic
-XCMP VDD 0 OTA_OUTP OTA_OUTN CKC PREB BS comparator
+XCLK VDD 0 CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XSW VDD 0 P1 P1B P2 P2B BS BSB REF_SEL CHOP
++ SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
+XCMP VDD 0 OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
 
 * wire loads of the analog top
 * The integrator's and the OTA's phase switches are left out. Their minimum gates add a few fF to each phase,
@@ -50,6 +49,9 @@ XW12 P2E 0 cparasitic c=30f
 XW13 CKC 0 cparasitic c=20f
 XW18 PREB 0 cparasitic c=20f
 XW14 BS 0 cparasitic c=50f
+XW19 BSB 0 cparasitic c=50f
+XW20 P1B 0 cparasitic c=30f
+XW21 P2B 0 cparasitic c=30f
 
 * The charge tolerance is scaled to the femtocoulomb charges on the phase and latch nodes, which keeps the
 * solver steady at the clock edges.
@@ -89,13 +91,14 @@ set lower = "$&lower"
 let ckc_rising = (v(ckc)[1,$upper] gt half)*(v(ckc)[0,$lower] le half)
 let preb_rising = (v(preb)[1,$upper] gt half)*(v(preb)[0,$lower] le half)
 let bs_moving = (v(bs)[1,$upper] gt half) ne (v(bs)[0,$lower] gt half)
+* a mean times a length is a count only to within rounding, so the counts are compared to half a count
 let ckcrises = mean(ckc_rising)*length(ckc_rising)
 let prebrises = mean(preb_rising)*length(preb_rising)
-if ckcrises ne 9
+if abs(ckcrises - 9) gt 0.5
   echo ERROR: CKC rose $&ckcrises times, not 9
   set failed = 1
 end
-if prebrises ne 9
+if abs(prebrises - 9) gt 0.5
   echo ERROR: PREB rose $&prebrises times, not 9
   set failed = 1
 end
@@ -210,7 +213,7 @@ end
 * every BS edge after the warm-up must be a changed decision
 let late = time[1,$upper] gt warmed
 let bsedges = mean(bs_moving*late)*length(late)
-if bsedges ne changes
+if abs(bsedges - changes) gt 0.5
   echo ERROR: BS crossed VDD/2 $&bsedges times after the warm-up, for $&changes changed decisions
   set failed = 1
 end

@@ -20,11 +20,11 @@ XMN6 BB BB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
 XMN7 BC VBN VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
 XMP9 BC BC VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 
-* input chopper, minimum switches into gate loads
-XC1 INP CIP CHOPB CHOP VDD VSS ota_tg
-XC2 INN CIN CHOPB CHOP VDD VSS ota_tg
-XC3 INP CIN CHOP CHOPB VDD VSS ota_tg
-XC4 INN CIP CHOP CHOPB VDD VSS ota_tg
+* input chopper, minimum NMOS into gate loads at VCM
+XC1 INP CHOPB CIP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XC2 INN CHOPB CIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XC3 INP CHOP CIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XC4 INN CHOP CIP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * 200 nA tail, twice the bias diode
 XMPT TAIL IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
@@ -66,21 +66,17 @@ XCS1 OCP VCMFB cap_cmim w=8.16u l=8.16u
 XCS2 OCN VCMFB cap_cmim w=8.16u l=8.16u
 
 * refresh capacitors, on VCM and VBN in phi1 and across the sense pair in phi2
+* Every plate here sits at 0.6 V or below, where an NMOS alone conducts.
 XCR1 R1T R1B cap_cmim w=8.16u l=8.16u
 XCR2 R2T R2B cap_cmim w=8.16u l=8.16u
-XS1 R1T VCM P1 P1B VDD VSS ota_tg
-XS2 R1B VBN P1 P1B VDD VSS ota_tg
-XS3 R2T VCM P1 P1B VDD VSS ota_tg
-XS4 R2B VBN P1 P1B VDD VSS ota_tg
-XS5 R1T OCP P2 P2B VDD VSS ota_tg
-XS6 R1B VCMFB P2 P2B VDD VSS ota_tg
-XS7 R2T OCN P2 P2B VDD VSS ota_tg
-XS8 R2B VCMFB P2 P2B VDD VSS ota_tg
-.ends
-
-.subckt ota_tg A B EN ENB VDD VSS
-XMN A EN B VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP A ENB B VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XS1 R1T P1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS2 R1B P1 VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS3 R2T P1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS4 R2B P1 VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS5 R1T P2 OCP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS6 R1B P2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS7 R2T P2 OCN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS8 R2B P2 VCMFB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends
 
 .subckt ota_tgw A B EN ENB VDD VSS

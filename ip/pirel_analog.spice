@@ -12,17 +12,16 @@ XFE VDD VSS EG REFG IB_FE FE_P FE_N fe
 XPTAT VDD VSS IB_PTAT CHOP VBE1 VBE24 ptat_core
 
 * clock phases and switch drives
-XCLK VDD VSS CLK P1 P1B P2 P2B P1E P1EB P2E P2EB CKC PREB clkgen
-XSW VDD VSS P1 P1B P2 BS REF_SEL INT_RST CHOP
-+ SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB
-+ RSTD RSTDB CHOPD CHOPDB swlogic
+XCLK VDD VSS CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XSW VDD VSS P1 P1B P2 P2B BS BSB REF_SEL CHOP
++ SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
 
 * integrator, OTA and comparator
 XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN
-+ SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB
-+ P1E P1EB P2E P2EB RSTD RSTDB sc_int
-XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P1B P2 P2B CHOPD CHOPDB VCMFB VBN ota
-XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS comparator
++ P1 P1B P2 P2B SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH
++ P1E P2E INT_RST REF_SEL REFB sc_int
+XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P1B P2 P2B CHOP CHOPB VCMFB VBN ota
+XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
 
 * estimated wire loads
 * The reference and input nets cross from the front end and the PTAT array to the capacitor array, and the
@@ -42,6 +41,9 @@ XW12 P2E VSS cparasitic c=30f
 XW13 CKC VSS cparasitic c=20f
 XW18 PREB VSS cparasitic c=20f
 XW14 BS VSS cparasitic c=50f
+XW19 BSB VSS cparasitic c=50f
+XW20 P1B VSS cparasitic c=30f
+XW21 P2B VSS cparasitic c=30f
 XW15 OTA_OUTP VSS cparasitic c=20f
 XW16 OTA_OUTN VSS cparasitic c=20f
 XW17 CHOP VSS cparasitic c=30f

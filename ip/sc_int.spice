@@ -1,12 +1,12 @@
 * Fully differential switched-capacitor integrator network
 .subckt sc_int VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM INP INN OUTP OUTN
-+ SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB
-+ P1E P1EB P2E P2EB RSTD RSTDB
++ SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH
++ P1E P2E RSTD REF REFB
 
 * input capacitors, one unit a side
 * A unit is 100 fF of cap_cmim, 8.16 um square. The kit's 1 %/sqrt(um^2) mismatch gives 0.12 % a unit.
-XCINA1 IA SA cap_cmim w=8.16u l=8.16u
-XCINB1 IB SB cap_cmim w=8.16u l=8.16u
+XCINA1 IA NA cap_cmim w=8.16u l=8.16u
+XCINB1 IB NB cap_cmim w=8.16u l=8.16u
 
 * bandgap capacitors, four units a side
 XCBGA1 GA SA cap_cmim w=8.16u l=8.16u
@@ -19,14 +19,14 @@ XCBGB3 GB SB cap_cmim w=8.16u l=8.16u
 XCBGB4 GB SB cap_cmim w=8.16u l=8.16u
 
 * external reference capacitors, four units a side
-XCEXA1 EA SA cap_cmim w=8.16u l=8.16u
-XCEXA2 EA SA cap_cmim w=8.16u l=8.16u
-XCEXA3 EA SA cap_cmim w=8.16u l=8.16u
-XCEXA4 EA SA cap_cmim w=8.16u l=8.16u
-XCEXB1 EB SB cap_cmim w=8.16u l=8.16u
-XCEXB2 EB SB cap_cmim w=8.16u l=8.16u
-XCEXB3 EB SB cap_cmim w=8.16u l=8.16u
-XCEXB4 EB SB cap_cmim w=8.16u l=8.16u
+XCEXA1 EA XA cap_cmim w=8.16u l=8.16u
+XCEXA2 EA XA cap_cmim w=8.16u l=8.16u
+XCEXA3 EA XA cap_cmim w=8.16u l=8.16u
+XCEXA4 EA XA cap_cmim w=8.16u l=8.16u
+XCEXB1 EB XB cap_cmim w=8.16u l=8.16u
+XCEXB2 EB XB cap_cmim w=8.16u l=8.16u
+XCEXB3 EB XB cap_cmim w=8.16u l=8.16u
+XCEXB4 EB XB cap_cmim w=8.16u l=8.16u
 
 * integrating capacitors, eight units a side
 XCINTA1 INN OUTP cap_cmim w=8.16u l=8.16u
@@ -55,24 +55,43 @@ XS5 GB VBE24 SBGS SBGSB VDD VSS sc_int_tg
 XS6 GA VBE24 SBGX SBGXB VDD VSS sc_int_tg
 XS7 GB VBE1 SBGX SBGXB VDD VSS sc_int_tg
 XS8 GA GB SBGH SBGHB VDD VSS sc_int_tg
-XS9 EA VRH SEX SEXB VDD VSS sc_int_tg
-XS10 EB VRL SEX SEXB VDD VSS sc_int_tg
-XS11 EA EB SEXH SEXHB VDD VSS sc_int_tg
+* The reference taps lie near 0.2 V, where an NMOS alone conducts well.
+XS9 EA SEX VRH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS10 EB SEX VRL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS11 EA SEXH EB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* summing plates of the bank that the mode leaves idle, on VCM
+* An idle bank whose summing plates still switched would add its capacitance to the OTA's offset and noise
+* gain, even with its input plates still. The mode switches stay put through a conversion, so the active
+* banks share the early-phase switches below, and the idle bank's input plates may keep switching.
+XMIA NA REFB SA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMIB NB REFB SB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMIVA NA REF VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMIVB NB REF VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMXA XA REF SA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMXB XB REF SB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMXVA XA REFB VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMXVB XB REFB VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * summing plates on early phases
-* These open first, so the bottom plates sample and the switches' charge does not depend on the input.
-XS12 SA VCM P1E P1EB VDD VSS sc_int_tg
-XS13 SB VCM P1E P1EB VDD VSS sc_int_tg
-XS14 SA INN P2E P2EB VDD VSS sc_int_tg
-XS15 SB INP P2E P2EB VDD VSS sc_int_tg
+* These open first, so the bottom plates sample and the switches' charge does not depend on the input. The
+* summing side sits at VCM, about 0.5 V, where a PMOS beside the NMOS would hardly conduct.
+XS12 SA P1E VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS13 SB P1E VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS14 SA P2E INN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS15 SB P2E INP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * integrator reset
-XS16 INN OUTP RSTD RSTDB VDD VSS sc_int_tg
-XS17 INP OUTN RSTD RSTDB VDD VSS sc_int_tg
+XS16 INN RSTD OUTP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS17 INP RSTD OUTN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wiring of the summing nodes
 XW1 SA VSS cparasitic c=20f
 XW2 SB VSS cparasitic c=20f
+XW3 NA VSS cparasitic c=5f
+XW4 NB VSS cparasitic c=5f
+XW5 XA VSS cparasitic c=5f
+XW6 XB VSS cparasitic c=5f
 .ends
 
 * Minimum transmission gate: 0.3u/0.13u settles 500 fF within 1 us, far inside a 15 us phase, and keeps its

@@ -107,3 +107,37 @@ def read_table(path, columns):
     if not rows:
         raise SimulationError(f"{path} holds no rows")
     return np.array(rows)
+
+
+RUSAGE_LINES = {
+    "Transient iterations": "iterations",
+    "Transient timepoints": "points",
+    "Accepted timepoints": "accepted",
+    "Rejected timepoints": "rejected",
+}
+
+
+def read_rusage(text):
+    """The transient's Newton iterations and time points as ngspice's rusage prints them, each once."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        name, equals, value = line.partition("=")
+        key = RUSAGE_LINES.get(name.strip())
+        if not equals or key is None:
+            continue
+        if key in found:
+            raise SimulationError(f"line {number}: {name.strip()} is printed twice")
+        try:
+            count = int(value.strip())
+        except ValueError:
+            raise SimulationError(f"line {number}: {name.strip()} is not a count: {line.strip()!r}") from None
+        if count < 0:
+            raise SimulationError(f"line {number}: {name.strip()} is negative")
+        found[key] = count
+
+    missing = [name for name, key in RUSAGE_LINES.items() if key not in found]
+    if missing:
+        raise SimulationError(f"the log gives no {', '.join(missing)}")
+    if found["accepted"] + found["rejected"] != found["points"]:
+        raise SimulationError("accepted and rejected time points do not add up to the transient's points")
+    return found

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pirel.logs import SimulationError, check_log, check_run, read_figures, read_table
+from pirel.logs import SimulationError, check_log, check_run, read_figures, read_rusage, read_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -76,3 +76,26 @@ def test_crash_after_clean_log():
 
 def test_clean_run_passes():
     check_run("Circuit: agreement run\ncode_err = 0.3\n", 0)
+
+
+RUSAGE = """Transient iterations = 625967
+Transient timepoints = 188768
+Accepted timepoints = 144720
+Rejected timepoints = 44048
+"""
+
+
+def test_rusage_counts():
+    usage = read_rusage("Doing analysis\n" + RUSAGE + "Transient analysis time = 1380.2\n")
+    assert usage == {"iterations": 625967, "points": 188768, "accepted": 144720, "rejected": 44048}
+
+
+def test_rusage_refuses_a_missing_a_garbled_or_a_repeated_count():
+    with pytest.raises(SimulationError, match="Rejected timepoints"):
+        read_rusage(RUSAGE.replace("Rejected timepoints = 44048\n", ""))
+    with pytest.raises(SimulationError, match="not a count"):
+        read_rusage(RUSAGE.replace("= 625967", "= 6259e2x"))
+    with pytest.raises(SimulationError, match="twice"):
+        read_rusage(RUSAGE + "Transient iterations = 1\n")
+    with pytest.raises(SimulationError, match="add up"):
+        read_rusage(RUSAGE.replace("= 44048", "= 44047"))

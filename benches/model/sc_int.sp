@@ -23,11 +23,17 @@ XDINS sins sinsb tb_level on=0
 XDBGS sbgs sbgsb tb_level on=1
 XDBGX sbgx sbgxb tb_level on=0
 XDBGH sbgh sbghb tb_level on=0
-XDEX sex sexb tb_level on=1
-XDEXH sexh sexhb tb_level on=0
+XDEX sex sexnot tb_level on=1
+XDEXH sexh sexhnot tb_level on=0
 XDP1E p1e p1eb tb_level on=0
 XDP2E p2e p2eb tb_level on=1
 XDRST rstd rstdb tb_level on=0
+
+* mode, pH first, so that C_in is on the summing node and C_ext on VCM
+VREF refs 0 DC 0
+RREF refs ref 1k
+VREFB refbs 0 DC {vdd}
+RREFB refbs refb 1k
 
 * plate sources at their working levels through 1 kOhm
 VFEP feps 0 DC 0.5 AC 0
@@ -53,7 +59,7 @@ VINN sum inn 0
 VINP sum inp 0
 
 XINT vdd 0 fe_p fe_n vbe1 vbe24 vrl vrh vcm inp inn outp outn sin sinb sins sinsb sbgs sbgsb sbgx sbgxb
-+ sbgh sbghb sex sexb sexh sexhb p1e p1eb p2e p2eb rstd rstdb sc_int
++ sbgh sbghb sex sexh p1e p2e rstd ref refb sc_int
 
 .control
 set num_threads=1
@@ -86,6 +92,9 @@ destroy all
 alter vq1 acmag = 0
 alter vq24 acmag = 0
 
+* C_ext joins the summing node in temperature mode only
+alter vref dc = $&supply
+alter vrefb dc = 0
 alter vrhs acmag = 1
 alter vrls acmag = 1
 ac lin 1 10k 10k
