@@ -78,16 +78,17 @@ XW6 VBE1 0 cparasitic c=40f
 XW7 VBE24 0 cparasitic c=40f
 XW8 BS 0 cparasitic c=50f
 
-* summing nodes at vcmin
+* summing nodes at vcmin, with the differential output held at its level
 * This stands for the charge that C_int holds. It is left out in reset,
 * where the reset switches already set the level.
 EOA OA 0 OUTP 0 0.5
 EOB OCM OA OUTN 0 0.5
-VSHC SHC 0 {vcmin}
-ESHP SHP OUTN SHC OCM 1
+VSHCP SHCP 0 {vcmin}
+VSHCN SHCN 0 {vcmin}
+ESHP SHP OUTN SHCP OCM 1
 RSHP SHP SHP2 1
 LSHP SHP2 RP 1e12
-ESHN SHN OUTP SHC OCM 1
+ESHN SHN OUTP SHCN OCM 1
 RSHN SHN SHN2 1
 LSHN SHN2 RN 1e12
 
@@ -154,6 +155,16 @@ set l_p2   = ( 1 1 1 1 0 0 0 1 1 )
 set l_rst  = ( 0 0 0 0 0 0 1 1 1 )
 set cms = ( 0.40 0.50 0.58 0.65 )
 
+* The gain is also taken over the integrator's output swing, in the pH phi2
+* configuration. The other phi2 configurations differ from it only in
+* capacitor connections and read the same gain at balance within 0.001 dB.
+* phi1 reads 0.2 dB more at balance and lost its operating point at the slow
+* corner away from balance, so the model's OTA deck takes the swing in both
+* CMFB phases. In reset the output stays at balance.
+set l_swing = ( 1 0 0 0 0 0 0 0 0 )
+set swing = ( -0.1 -0.05 0.05 0.1 )
+set gainwhere = none
+
 foreach k 1 2 3 4 5 6 7 8 9
   foreach ch 0 1
     alterparam din = $l_in[$k]
@@ -177,7 +188,8 @@ foreach k 1 2 3 4 5 6 7 8 9
 
     foreach cm $cmlist
       if $l_rst[$k] = 0
-        alter vshc dc = $cm
+        alter vshcp dc = $cm
+        alter vshcn dc = $cm
       end
 
       op
@@ -306,15 +318,62 @@ foreach k 1 2 3 4 5 6 7 8 9
       end
       if gain lt $gainmin
         set gainmin = "$&gain"
+        set gainwhere = "$names[$k] chop $ch, input cm $cm, output 0"
       end
       let fdk = fdm/1e3
       let fck = fcm/1e3
       echo $names[$k] chop $ch, input cm $incm V, output cm $outcm V: gain $&gain dB, differential $&pm deg at $&fdk kHz, common mode $&cmpm deg at $&fck kHz
       destroy all
+
+      * DC gain with the differential output away from balance
+      if $l_swing[$k] = 1
+        foreach level $swing
+          let half = $level/2
+          let base = $cm
+          let vp = base+half
+          let vn = base-half
+          alter vshcp dc = $&vp
+          alter vshcn dc = $&vn
+
+          * A failed analysis leaves these in place, so that it fails the bench.
+          let miss = 1
+          let gain = -1000
+          set outdm = none
+          op
+          let outdm = v(outp)-v(outn)
+          let miss = abs(outdm-2*half)
+          set outdm = "$&outdm"
+          if miss gt 0.02
+            echo ERROR: the output sits at $outdm V in $names[$k] with chop $ch at input cm $cm V, not at $level V
+            set failed = 1
+          end
+          alter vtp acmag = 0.5
+          alter vtn acmag = 0.5
+          alter vtn acphase = 180
+          ac lin 1 0.1 0.1
+          let adm = (v(outp)-v(outn))/(v(fp)-v(fn))
+          let gain = db(adm)
+          alter vtp acmag = 0
+          alter vtn acmag = 0
+          if gain lt 0
+            echo ERROR: no gain in $names[$k] with chop $ch at input cm $cm V and output $level V
+            set failed = 1
+          end
+          if gain lt $gainmin
+            set gainmin = "$&gain"
+            set gainwhere = "$names[$k] chop $ch, input cm $cm, output $outdm"
+          end
+          echo $names[$k] chop $ch, input cm $cm V, output $outdm V: gain $&gain dB
+          destroy all
+        end
+        alter vshcp dc = $cm
+        alter vshcn dc = $cm
+      end
     end
   end
 end
 
+echo lowest gain in $gainwhere
 if $failed = 0
   echo "pm_deg = $pmmin"
   echo "cm_pm_deg = $cmpmmin"
