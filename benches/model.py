@@ -58,6 +58,7 @@ def main():
     print(f"ph_err = {result.ph_err:.4f}")
     print(f"ph_noise_rms = {result.ph_noise_rms:.5f}")
     print(f"fs_max = {result.fs_max:.4f}")
+    print(f"offset_share = {result.offset_share_max:.4f}")
     print(f"model_cpu_s = {model_cpu:.2f}")
 
 

@@ -53,7 +53,13 @@ DAC_MARGIN = 1e-3
 OTA_STEP = 0.02
 OTA_STEP_TOLERANCE = 0.05
 OTA_ROUGHNESS = 0.01
-OTA_CONFIGURATIONS = 8
+
+# OTA configurations, each a pair of injection steps, in the deck's order: the CMFB phase and the input
+# common mode inner, then the differential output level, then the chopper
+OTA_LEVELS = np.array([-0.1, -0.05, 0.0, 0.05, 0.1])
+OTA_INNER = 4
+OTA_CONFIGURATIONS = 2 * len(OTA_LEVELS) * OTA_INNER
+OTA_COLUMNS = 8
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
@@ -270,37 +276,77 @@ def check_monotonic(levels):
         )
 
 
-def ota_gains(rows, what):
-    """Gain of each configuration from its two injection steps, as (configurations, points)."""
+def ota_layout():
+    """Chopper state and differential output level (V) of each OTA configuration."""
+    index = np.arange(OTA_CONFIGURATIONS)
+    chop = index // (len(OTA_LEVELS) * OTA_INNER)
+    level = OTA_LEVELS[(index // OTA_INNER) % len(OTA_LEVELS)]
+    return chop, level
+
+
+def ota_steps(rows, what):
+    """Gain and input-referred offset of each configuration from its two injection steps.
+
+    Both come as (configurations, points). The offset is Vos in v_out = A·(v_inp − v_inn + Vos), which
+    the pair gives as Vos = v_out/A − v_in at the mean of its two points.
+    """
     config = np.rint(rows[..., 1]).astype(int)
     if not np.all(config == np.arange(2 * OTA_CONFIGURATIONS)[:, None]):
         raise SimulationError(f"{what}: configurations out of order")
-    output, offset, output_cm = rows[..., 2], rows[..., 3], rows[..., 4]
+    chop, level = ota_layout()
+    if np.any(rows[..., 2] != np.repeat(chop, 2)[:, None]):
+        raise SimulationError(f"{what}: the chopper states are not those of the configurations")
+    if np.any(np.abs(rows[..., 3] - np.repeat(level, 2)[:, None]) > 1e-9):
+        raise SimulationError(f"{what}: the output levels are not those of the configurations")
+
+    output, difference, output_cm = rows[..., 4], rows[..., 5], rows[..., 6]
     if np.any(output_cm < OTA_OUTPUT_CM[0]) or np.any(output_cm > OTA_OUTPUT_CM[1]):
         raise SimulationError(f"{what}: the output common mode leaves {OTA_OUTPUT_CM[0]} to {OTA_OUTPUT_CM[1]} V")
-    if np.abs(offset).max() > OTA_OFFSET_MAX:
-        raise SimulationError(f"{what}: the loop holds {np.abs(offset).max() * 1e3:.1f} mV across the inputs")
+    if np.abs(difference).max() > OTA_OFFSET_MAX:
+        raise SimulationError(f"{what}: the loop holds {np.abs(difference).max() * 1e3:.1f} mV across the inputs")
 
     step = output[1::2] - output[0::2]
     if np.any(np.abs(step / OTA_STEP - 1) > OTA_STEP_TOLERANCE):
         raise SimulationError(f"{what}: the outputs did not follow the injection, so the loop did not hold")
-    gain = step / (offset[1::2] - offset[0::2])
+    gain = step / (difference[1::2] - difference[0::2])
     if np.any(gain < OTA_GAIN_RANGE[0]) or np.any(gain > OTA_GAIN_RANGE[1]):
         raise SimulationError(f"{what}: a gain of {gain.min():.4g} to {gain.max():.4g} is not this OTA's")
-    return gain
+
+    centre = (output[1::2] + output[0::2]) / 2
+    miss = np.abs(centre - level[:, None]).max()
+    if miss > OTA_OFFSET_MAX:
+        raise SimulationError(f"{what}: the output sits {miss * 1e3:.1f} mV away from its level")
+    offset = centre / gain - (difference[1::2] + difference[0::2]) / 2
+    return gain, offset
+
+
+def signed_largest(values):
+    """The value of largest magnitude in each row, with its sign."""
+    values = np.asarray(values, dtype=float)
+    return values[np.arange(len(values)), np.argmax(np.abs(values), axis=1)]
 
 
 def read_ota(folder):
+    """Lowest gain over every configuration, and the offset in each chopper state, by temperature.
+
+    The offset of a chopper state is taken at balance (0 V out), as the value of largest magnitude over the
+    CMFB phases and input common modes, with its sign.
+    """
     folder = Path(folder)
-    table = values(folder / "ota_steps.txt", 6, rows=2 * OTA_CONFIGURATIONS * len(OTA_SWEPT))
-    swept = table.reshape(2 * OTA_CONFIGURATIONS, len(OTA_SWEPT), 6)
+    table = values(folder / "ota_steps.txt", OTA_COLUMNS, rows=2 * OTA_CONFIGURATIONS * len(OTA_SWEPT))
+    swept = table.reshape(2 * OTA_CONFIGURATIONS, len(OTA_SWEPT), OTA_COLUMNS)
     for row in swept:
         expect_temperatures(row[:, 0], OTA_SWEPT, "ota_steps.txt")
 
     columns = np.searchsorted(OTA_SWEPT, TEMPERATURES)
-    gains = ota_gains(swept, "ota_steps.txt").T[columns]
+    gains, offsets = ota_steps(swept, "ota_steps.txt")
+    gains, offsets = gains.T[columns], offsets.T[columns]
     check_smooth(gains)
-    return gains.min(axis=1)
+
+    chop, level = ota_layout()
+    low = signed_largest(offsets[:, (level == 0) & (chop == 0)])
+    high = signed_largest(offsets[:, (level == 0) & (chop == 1)])
+    return gains.min(axis=1), low, high
 
 
 def check_smooth(gains):
@@ -384,7 +430,9 @@ def run_blocks(folder, header, netlist, corner, process, vdd, seed):
         caps=results["sc_int"],
         dvbe_chop_low=dvbe_low,
         dvbe_chop_high=dvbe_high,
-        ota_gain=results["ota"],
+        ota_gain=results["ota"][0],
+        ota_offset_chop_low=results["ota"][1],
+        ota_offset_chop_high=results["ota"][2],
         nernst_grid=nernst,
         fe_p=fe_p,
         refg_grid=refg,
@@ -415,6 +463,7 @@ def summary(figures):
         "cext_ratio": float(np.mean(caps.c_ext) / unit),
         "cint_ratio": float(np.mean(caps.c_int) / unit),
         "ota_gain_db": 20 * math.log10(np.min(figures.ota_gain)),
+        "ota_offset_max_mv": float(1e3 * np.abs([figures.ota_offset_chop_low, figures.ota_offset_chop_high]).max()),
         "fe_offset_max_mv": float(1e3 * np.max(np.abs(offsets))),
     }
     for celsius in (0.0, 50.0):

@@ -177,7 +177,8 @@ class Sweep:
     """A part over pH 4 to 10 and 0 to 50 °C after the procedure, with its worst figures.
 
     Errors are reading minus bath, and each worst figure is the signed value of largest
-    magnitude. The grids have pH along the first axis and temperature along the second.
+    magnitude. The grids have pH along the first axis and temperature along the second, and
+    offset_share follows temperature alone.
     """
 
     record: TrimRecord
@@ -185,12 +186,14 @@ class Sweep:
     ph_err: float
     ph_noise_rms: float
     fs_max: float
+    offset_share_max: float
     ph: np.ndarray
     temps_c: np.ndarray
     temp_error: np.ndarray
     ph_error: np.ndarray
     ph_noise: np.ndarray
     full_scale: np.ndarray
+    offset_share: np.ndarray
 
 
 def _worst(errors):
@@ -215,6 +218,7 @@ def sweep(model, ph=SWEEP_PH, temps_c=SWEEP_TEMPS_C):
     ph_error = record.ph(mu_prime, mu_t[None, :]) - ph_grid
     _, ph_noise = model.noise(ph_grid, temp_grid, PH_CYCLES)
     full_scale = model.full_scale(ph_grid, temp_grid, record.code)
+    offset_share = model.offset_share(temps_c)
 
     return Sweep(
         record=record,
@@ -222,10 +226,12 @@ def sweep(model, ph=SWEEP_PH, temps_c=SWEEP_TEMPS_C):
         ph_err=_worst(ph_error),
         ph_noise_rms=float(ph_noise.max()),
         fs_max=float(full_scale.max()),
+        offset_share_max=float(offset_share.max()),
         ph=ph,
         temps_c=temps_c,
         temp_error=temp_error,
         ph_error=ph_error,
         ph_noise=ph_noise,
         full_scale=full_scale,
+        offset_share=offset_share,
     )

@@ -42,8 +42,12 @@ class BlockFigures:
     dvbe_chop_low: np.ndarray
     dvbe_chop_high: np.ndarray
 
-    # lowest DC open-loop gain of the OTA (V/V)
+    # lowest DC open-loop gain of the OTA over ±100 mV of differential output (V/V)
     ota_gain: np.ndarray
+
+    # input-referred OTA offset, CHOP low and CHOP high (V), as Vos in v_out = A·(v_inp − v_inn + Vos)
+    ota_offset_chop_low: np.ndarray
+    ota_offset_chop_high: np.ndarray
 
     # source followers (V)
     nernst_grid: np.ndarray
@@ -66,6 +70,8 @@ class BlockFigures:
             "dvbe_chop_low": (temps.size,),
             "dvbe_chop_high": (temps.size,),
             "ota_gain": (temps.size,),
+            "ota_offset_chop_low": (temps.size,),
+            "ota_offset_chop_high": (temps.size,),
             "fe_p": (temps.size, np.size(self.nernst_grid)),
             "fe_n": (temps.size, np.size(self.refg_grid)),
             "dac_refg": (temps.size, CODES),

@@ -213,6 +213,10 @@ class Converter:
         self.ratio_bg = _side_mean(caps.c_bg, caps.c_int)
         self.ratio_ext = _side_mean(caps.c_ext, caps.c_int)
 
+        # C_active/C_int of the banks that switch in each mode, the idle bank holding its summing plates at VCM
+        self.active_ph = self.ratio_in + self.ratio_bg
+        self.active_temperature = self.ratio_bg + self.ratio_ext
+
         # tables
         self.fe_p = _Follower("FE_P", figures.nernst_grid, figures.fe_p, self.axis)
         self.fe_n = _Follower("FE_N", figures.refg_grid, figures.fe_n, self.axis)
@@ -244,48 +248,70 @@ class Converter:
         high = self.axis.line(self.figures.dvbe_chop_high, flat)
         return low.reshape(temp_c.shape), high.reshape(temp_c.shape)
 
-    def leakage(self, temp_c):
+    def ota_offset(self, temp_c):
+        """The OTA's input-referred offset Vos with CHOP low and with CHOP high."""
+        temp_c = np.asarray(temp_c, dtype=float)
+        flat = temp_c.ravel()
+        low = self.axis.line(self.figures.ota_offset_chop_low, flat)
+        high = self.axis.line(self.figures.ota_offset_chop_high, flat)
+        return low.reshape(temp_c.shape), high.reshape(temp_c.shape)
+
+    def leakage(self, temp_c, active):
         """Hold and transfer factors of one cycle for the OTA's finite DC gain A0.
 
-        Every island (C_in, C_bg and C_ext of a side) shares one summing plate, so the whole
-        C_s = C_in + C_bg + C_ext joins the summing node in phi2, in both modes. The summing node
-        then sits at −v/A0 instead of VCM, and charge conservation over phi2 gives
+        active is C_a/C_int, where C_a is a side's active banks (C_in + C_bg in pH mode, C_bg + C_ext in
+        temperature mode). Only these join the summing node in phi2, because the idle bank holds its summing
+        plates at VCM in both phases. With v_out = A0·(v_inp − v_inn + Vos), the summing nodes sit at
+        Vos − v/A0 apart, and charge conservation over phi2 gives
 
-            v(n) = v(n−1)·(1 + 1/A0)/(1 + (1 + C_s/C_int)/A0) + (ΔQ/C_int)/(1 + (1 + C_s/C_int)/A0),
+            v(n)·(1 + (1 + C_a/C_int)/A0) = v(n−1)·(1 + 1/A0) + ΔQ/C_int + (C_a/C_int)·Vos,
 
-        which is the finite-gain integrator of Temes, "Finite amplifier gain and bandwidth
-        effects in switched-capacitor filters" (IEEE Journal of Solid-State Circuits, 1980).
-        In phi1 the islands are on VCM and C_int is alone on the summing node, so the state
-        holds and that phase adds no factor.
+        which is the finite-gain integrator of Temes, "Finite amplifier gain and bandwidth effects in
+        switched-capacitor filters" (IEEE Journal of Solid-State Circuits, 1980), with the offset's step
+        added. So v(n) = hold·v(n−1) + transfer·(ΔQ/C_int + (C_a/C_int)·Vos). In phi1 the banks are on VCM
+        and C_int is alone on the summing node, so the state holds and that phase adds no factor.
+
+        The output also carries the summing nodes' Vos − v/A0 itself, which steps by Vos_high − Vos_low once at
+        the chopper swap and sets the state left by the reset. Both shift the state once by a few millivolts,
+        far less than a reference step, so they are left out.
         """
         temp_c = np.asarray(temp_c, dtype=float)
         gain = self.axis.line(self.figures.ota_gain, temp_c.ravel()).reshape(temp_c.shape)
-        switched = self.ratio_in + self.ratio_bg + self.ratio_ext
-        transfer = 1 / (1 + (1 + switched) / gain)
+        transfer = 1 / (1 + (1 + active) / gain)
         hold = (1 + 1 / gain) * transfer
         return hold, transfer
 
     # conversions
 
     def ph_conversion(self, ph, temp_c, code, cycles):
-        """pH mode: +(C_in/C_int)·V_in each cycle, and ∓(C_bg/C_int)·ΔVBE for a decision of 1 or 0."""
+        """pH mode: +(C_in/C_int)·V_in + ((C_in + C_bg)/C_int)·Vos each cycle, and ∓(C_bg/C_int)·ΔVBE for a
+        decision of 1 or 0.
+
+        ΔVBE and Vos are those of the cycle's chopper state.
+        """
         shape, (ph, temp_c, code) = _points(ph, temp_c, code)
         v_in = self.input_voltage(ph, temp_c, code)
-        low, high = self.dvbe(temp_c)
-        hold, transfer = self.leakage(temp_c)
+        dvbe = np.stack(self.dvbe(temp_c))
+        vos = np.stack(self.ota_offset(temp_c))
+        hold, transfer = self.leakage(temp_c, self.active_ph)
 
-        signal = self.ratio_in * v_in
-        reference = self.ratio_bg * np.stack([low, high])
+        signal = self.ratio_in * v_in + self.active_ph * vos
+        reference = self.ratio_bg * dvbe
         ones, bits = _integrate(hold, transfer, signal + reference, signal - reference, cycles)
         return Conversion(ones.reshape(shape), bits.reshape((cycles,) + shape), int(cycles))
 
     def temperature_conversion(self, temp_c, cycles):
-        """Temperature mode: +(C_bg/C_int)·ΔVBE each cycle, and −(C_ext/C_int)·Vext for a decision of 1."""
-        shape, (temp_c,) = _points(temp_c)
-        low, high = self.dvbe(temp_c)
-        hold, transfer = self.leakage(temp_c)
+        """Temperature mode: +(C_bg/C_int)·ΔVBE + ((C_bg + C_ext)/C_int)·Vos each cycle, and −(C_ext/C_int)·Vext
+        for a decision of 1.
 
-        signal = self.ratio_bg * np.stack([low, high])
+        ΔVBE and Vos are those of the cycle's chopper state.
+        """
+        shape, (temp_c,) = _points(temp_c)
+        dvbe = np.stack(self.dvbe(temp_c))
+        vos = np.stack(self.ota_offset(temp_c))
+        hold, transfer = self.leakage(temp_c, self.active_temperature)
+
+        signal = self.ratio_bg * dvbe + self.active_temperature * vos
         reference = self.ratio_ext * self.vext
         ones, bits = _integrate(hold, transfer, signal, signal - reference, cycles)
         return Conversion(ones.reshape(shape), bits.reshape((cycles,) + shape), int(cycles))
@@ -296,21 +322,29 @@ class Converter:
         low, high = self.dvbe(np.broadcast_to(temp_c, v_in.shape))
         return np.abs(self.ratio_in * v_in / (self.ratio_bg * np.minimum(low, high)))
 
+    def offset_share(self, temp_c):
+        """|(C_in + C_bg)·Vos/(C_bg·ΔVBE)|, the OTA offset's share of full scale in a pH conversion.
+
+        Each chop half is taken on its own Vos and ΔVBE, and the larger share of the two is returned.
+        """
+        dvbe = np.stack(self.dvbe(temp_c))
+        vos = np.stack(self.ota_offset(temp_c))
+        return np.abs(self.active_ph * vos / (self.ratio_bg * dvbe)).max(axis=0)
+
     # noise
 
     def ktc_variance(self, temp_c, cycles):
         """kT/C of a pH conversion at the converter input (V²).
 
-        Each side's island takes kT·C_s of charge noise when its summing plate opens in phi1 and
-        again at the end of phi2. C_ext counts too, because it shares the island and its summing
-        plate switches in pH mode as well. The noise is white from cycle to cycle, so the
-        conversion averages it over N.
+        Each side's active banks (C_in and C_bg) take kT·C of charge noise when their summing plates
+        open in phi1 and again at the end of phi2. C_ext holds its summing plates at VCM in pH mode,
+        so it adds none. The noise is white from cycle to cycle, so the conversion averages it over N.
         """
         caps = self.figures.caps
-        islands = sum(caps.c_in) + sum(caps.c_bg) + sum(caps.c_ext)
+        active = sum(caps.c_in) + sum(caps.c_bg)
         c_in = np.mean(caps.c_in)
         kelvin = np.asarray(temp_c, dtype=float) + KELVIN
-        return 2 * BOLTZMANN * kelvin * islands / c_in**2 / int(cycles)
+        return 2 * BOLTZMANN * kelvin * active / c_in**2 / int(cycles)
 
     def follower_variance(self, temp_c, cycles):
         """Follower noise of a pH conversion at the converter input (V²), linear in temperature."""

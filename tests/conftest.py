@@ -27,7 +27,7 @@ def capacitors(c_in=(1, 1), c_bg=(4, 4), c_ext=(4, 4), c_int=(8, 8)):
 
 
 def ideal_figures(**changes):
-    """Unity followers, an ideal DAC, ΔVBE of exactly (kT/q)·ln 24, caps 1:4:4:8 and A0 = 1e6."""
+    """Unity followers, an ideal DAC, ΔVBE of exactly (kT/q)·ln 24, caps 1:4:4:8, A0 = 1e6 and no OTA offset."""
     temps = np.sort(np.append(np.arange(0.0, 51.0, 5.0), 27.0))
     nernst_grid = np.linspace(-0.06, 0.46, 53)
     refg_grid = np.linspace(0.14, 0.26, 25)
@@ -46,6 +46,8 @@ def ideal_figures(**changes):
         dvbe_chop_low=ideal_dvbe(temps),
         dvbe_chop_high=ideal_dvbe(temps),
         ota_gain=np.full(temps.size, 1e6),
+        ota_offset_chop_low=np.zeros(temps.size),
+        ota_offset_chop_high=np.zeros(temps.size),
         nernst_grid=nernst_grid,
         fe_p=np.tile(nernst_grid, (temps.size, 1)),
         refg_grid=refg_grid,

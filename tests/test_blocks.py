@@ -7,12 +7,14 @@ import pytest
 
 from pirel import blocks
 from pirel.blocks import (
+    OTA_CONFIGURATIONS,
     OTA_SWEPT,
     SWEPT,
     TEMPERATURES,
     check_monotonic,
     deck_text,
     load,
+    ota_layout,
     read_capacitors,
     read_dac,
     read_fe,
@@ -20,6 +22,7 @@ from pirel.blocks import (
     read_ota,
     read_ptat,
     save,
+    signed_largest,
     summary,
 )
 from pirel.figures import CODES, BlockFigures, Capacitors
@@ -52,19 +55,27 @@ def write_dac(folder, levels_at=dac_levels):
     write_table(folder / "dac_check.txt", [(25.0, code, levels_at(25.0)[code]) for code in reversed(range(CODES))])
 
 
-def ota_rows(temperatures, gain_of):
-    """Injection steps of every configuration, with the output moving 20 mV and the input 20 mV / A."""
+def no_offset(config, temperature):
+    return 0.0
+
+
+def ota_rows(temperatures, gain_of, offset_of=no_offset):
+    """Injection steps of every configuration, with v_out = A·(v_in + Vos) and v_in = level + injection − v_out."""
+    chop, level = ota_layout()
     rows = []
-    for config in range(16):
+    for index in range(2 * OTA_CONFIGURATIONS):
+        config, sign = divmod(index, 2)
         for temperature in temperatures:
-            gain = gain_of(config // 2, temperature)
-            output = 0.01 * (2 * (config % 2) - 1) * gain / (1 + gain)
-            rows.append((temperature, config, output, 0.002 + output / gain, 0.5, 0.65))
+            gain = gain_of(config, temperature)
+            drive = level[config] + 0.01 * (2 * sign - 1) + offset_of(config, temperature)
+            output = gain * drive / (1 + gain)
+            difference = drive - offset_of(config, temperature) - output
+            rows.append((temperature, index, chop[config], level[config], output, difference, 0.5, 0.65))
     return rows
 
 
-def write_ota(folder, gain_of):
-    write_table(folder / "ota_steps.txt", ota_rows(OTA_SWEPT, gain_of))
+def write_ota(folder, gain_of, offset_of=no_offset):
+    write_table(folder / "ota_steps.txt", ota_rows(OTA_SWEPT, gain_of, offset_of))
 
 
 def write_follower(folder, swept, room, gates, shift=0.3, coupling=0.0):
@@ -96,6 +107,8 @@ def figures(**changes):
         dvbe_chop_low=ideal * 1.012,
         dvbe_chop_high=ideal * 0.988,
         ota_gain=np.full(temps.size, 10000.0),
+        ota_offset_chop_low=np.full(temps.size, 1.5e-3),
+        ota_offset_chop_high=np.full(temps.size, -2.5e-3),
         nernst_grid=nernst,
         fe_p=np.tile(nernst + 0.3, (temps.size, 1)),
         refg_grid=refg,
@@ -251,15 +264,90 @@ def test_dac_refuses_missing_code(tmp_path):
 # OTA
 
 
-@pytest.mark.parametrize("worst", [0, 7])
+def test_ota_layout():
+    chop, level = ota_layout()
+    assert chop.tolist() == [0] * 20 + [1] * 20
+    assert level[:8] * 1e3 == pytest.approx([-100, -100, -100, -100, -50, -50, -50, -50])
+    assert level[16:24] * 1e3 == pytest.approx([100] * 4 + [-100] * 4)
+    assert np.count_nonzero(level == 0) == 8
+
+
+def test_ota_deck_decodes_the_layout():
+    # the deck's B sources, evaluated for every index, give the chopper and level that the reader expects
+    deck = (blocks.DECKS / "ota.sp").read_text().splitlines()
+    sources = {line.split()[0]: line.split("V=", 1)[1] for line in deck if line.startswith(("BB", "BOUT"))}
+    chop, level = ota_layout()
+    for index in range(2 * OTA_CONFIGURATIONS):
+
+        def decoded(name):
+            expression = sources[name].replace("v(cfg)", str(float(index)))
+            return eval(expression, {"floor": math.floor})
+
+        config, sign = divmod(index, 2)
+        assert decoded("BB0") == sign
+        assert decoded("BB1") == chop[config]
+        assert decoded("BOUT") == pytest.approx(level[config], abs=1e-12)
+        assert (decoded("BB2"), decoded("BB3")) == (config % 2, config // 2 % 2)
+    assert any("wrdata ota_steps.txt v(tc) v(cfg) v(b1) v(out) " in line for line in deck)
+
+
+@pytest.mark.parametrize("worst", [0, 17, 39])
 def test_ota_takes_lowest_configuration(tmp_path, worst):
     def gain_of(config, temperature):
         gain = 20000 - 100 * temperature
         return gain * (0.9 if config == worst else 1.0 + 0.01 * config)
 
     write_ota(tmp_path, gain_of)
-    gains = read_ota(tmp_path)
+    gains, _, _ = read_ota(tmp_path)
     assert gains == pytest.approx(0.9 * (20000 - 100 * TEMPERATURES), rel=1e-6)
+
+
+@pytest.mark.parametrize("level_mv", [-100, 100])
+def test_ota_takes_lowest_gain_over_the_swing(tmp_path, level_mv):
+    # the gain falls to 3000 at one end of the swing, in one chopper state only
+    chop, level = ota_layout()
+
+    def gain_of(config, temperature):
+        return 3000.0 if (round(level[config] * 1e3), chop[config]) == (level_mv, 1) else 12000.0
+
+    write_ota(tmp_path, gain_of)
+    gains, _, _ = read_ota(tmp_path)
+    assert gains == pytest.approx(np.full(TEMPERATURES.size, 3000.0), rel=1e-6)
+
+
+def test_ota_gives_offset_of_each_chopper_state(tmp_path):
+    # +1.2 mV with CHOP low and -0.9 mV with CHOP high at 0 degC, each drifting by 2 uV/K, and far
+    # larger offsets away from balance that must not be taken
+    chop, level = ota_layout()
+
+    def offset_of(config, temperature):
+        if level[config] != 0:
+            return 5e-3
+        return (1.2e-3 if chop[config] == 0 else -0.9e-3) + 2e-6 * temperature
+
+    write_ota(tmp_path, lambda config, temperature: 15000.0, offset_of)
+    _, low, high = read_ota(tmp_path)
+    assert low == pytest.approx(1.2e-3 + 2e-6 * TEMPERATURES, abs=1e-9)
+    assert high == pytest.approx(-0.9e-3 + 2e-6 * TEMPERATURES, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ota_offset_is_the_largest_over_phase_and_common_mode(tmp_path, order):
+    # four balanced configurations a chopper state, with the largest magnitude first or last
+    chop, level = ota_layout()
+    spread = np.array([-0.4e-3, 0.1e-3, 0.3e-3, -0.2e-3])[::order]
+
+    def offset_of(config, temperature):
+        return spread[config % 4] * (1 if chop[config] == 0 else -2)
+
+    write_ota(tmp_path, lambda config, temperature: 15000.0, offset_of)
+    _, low, high = read_ota(tmp_path)
+    assert low == pytest.approx(np.full(TEMPERATURES.size, -0.4e-3), abs=1e-9)
+    assert high == pytest.approx(np.full(TEMPERATURES.size, 0.8e-3), abs=1e-9)
+
+
+def test_signed_largest_keeps_sign_in_both_orders():
+    assert signed_largest([[0.1, -0.3, 0.2], [0.3, -0.1, -0.2]]) == pytest.approx([-0.3, 0.3])
 
 
 def test_ota_refuses_a_jump(tmp_path):
@@ -269,8 +357,60 @@ def test_ota_refuses_a_jump(tmp_path):
 
 
 def test_ota_refuses_a_loop_that_did_not_hold(tmp_path):
-    write_ota(tmp_path, lambda config, temperature: 1.0)
+    # a gain of 1 at balance, where the inputs stay within the deck's range
+    _, level = ota_layout()
+    write_ota(tmp_path, lambda config, temperature: 1.0 if level[config] == 0 else 15000.0)
     with pytest.raises(SimulationError, match="did not follow"):
+        read_ota(tmp_path)
+
+
+def test_ota_refuses_a_truncated_table(tmp_path):
+    write_ota(tmp_path, lambda config, temperature: 15000.0)
+    lines = (tmp_path / "ota_steps.txt").read_text().splitlines()
+    (tmp_path / "ota_steps.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SimulationError, match="rows"):
+        read_ota(tmp_path)
+
+
+def test_ota_refuses_a_garbled_line(tmp_path):
+    write_ota(tmp_path, lambda config, temperature: 15000.0)
+    lines = (tmp_path / "ota_steps.txt").read_text().splitlines()
+    lines[1234] = lines[1234].replace("e-0", "x-0", 1)
+    (tmp_path / "ota_steps.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError, match="not numeric"):
+        read_ota(tmp_path)
+
+
+def test_ota_refuses_the_old_table_without_levels(tmp_path):
+    rows = [row[:2] + row[4:] for row in ota_rows(OTA_SWEPT, lambda config, temperature: 15000.0)]
+    write_table(tmp_path / "ota_steps.txt", rows)
+    with pytest.raises(SimulationError, match="columns"):
+        read_ota(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "column, value, message",
+    [(2, 1.0, "chopper states"), (3, 0.05, "output levels"), (4, 0.2, "did not follow|away from its level")],
+)
+def test_ota_refuses_a_configuration_that_is_not_its_own(tmp_path, column, value, message):
+    # the rows of one configuration at every temperature changed
+    rows = [list(row) for row in ota_rows(OTA_SWEPT, lambda config, temperature: 15000.0)]
+    for row in rows:
+        if row[1] in (20, 21):
+            row[column] = value
+    write_table(tmp_path / "ota_steps.txt", rows)
+    with pytest.raises(SimulationError, match=message):
+        read_ota(tmp_path)
+
+
+def test_ota_refuses_an_output_away_from_its_level(tmp_path):
+    # both steps of one configuration 40 mV off its level
+    rows = [list(row) for row in ota_rows(OTA_SWEPT, lambda config, temperature: 15000.0)]
+    for row in rows:
+        if row[1] in (20, 21):
+            row[4] += 0.04
+    write_table(tmp_path / "ota_steps.txt", rows)
+    with pytest.raises(SimulationError, match="away from its level"):
         read_ota(tmp_path)
 
 
@@ -318,6 +458,7 @@ def test_summary_of_known_figures():
     assert result["cext_ratio"] == pytest.approx(3.94, abs=1e-12)
     assert result["cint_ratio"] == pytest.approx(8.04, abs=1e-12)
     assert result["ota_gain_db"] == pytest.approx(80.0)
+    assert result["ota_offset_max_mv"] == pytest.approx(2.5)
     assert result["dvbe_err_0c_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["fe_offset_max_mv"] == pytest.approx(1.0)
 

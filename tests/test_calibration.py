@@ -121,6 +121,22 @@ def test_halving_c_bg_doubles_full_scale(figures):
     assert wide.fs_max == pytest.approx(2 * normal.fs_max, rel=1e-6)
 
 
+@pytest.mark.parametrize("drift", [1, -1])
+def test_sweep_takes_largest_offset_share_over_temperature(drift):
+    # a chopped Vos of 1 to 3 mV over 0 to 50 °C, rising or falling
+    base = ideal_figures()
+    vos = 2e-3 + drift * 1e-3 * (base.temps_c - 25) / 25
+    changed = ideal_figures(ota_offset_chop_low=-vos, ota_offset_chop_high=vos)
+    result = sweep(Converter(changed, NOMINAL))
+    end = -1 if drift == 1 else 0
+    expected = 5 * 3e-3 / (4 * ideal_dvbe(result.temps_c[end]))
+    assert result.offset_share.shape == result.temps_c.shape
+    assert result.offset_share_max == pytest.approx(expected, rel=1e-9)
+
+    # the two halves cancel, so the readings keep to quantization
+    assert abs(result.ph_err) <= 0.021
+
+
 # Missing insertions and tables
 
 
@@ -186,6 +202,8 @@ def test_short_temperature_table_fails_sweep():
         dvbe_chop_low=base.dvbe_chop_low[keep],
         dvbe_chop_high=base.dvbe_chop_high[keep],
         ota_gain=base.ota_gain[keep],
+        ota_offset_chop_low=base.ota_offset_chop_low[keep],
+        ota_offset_chop_high=base.ota_offset_chop_high[keep],
         fe_p=base.fe_p[keep],
         fe_n=base.fe_n[keep],
         dac_refg=base.dac_refg[keep],

@@ -18,9 +18,19 @@ VEXT = VRH - VRL
 TEMPS = np.array([0.0, 27.0, 50.0])
 
 
-def leakage_hold(gain):
-    # phi2 puts 9 units on the summing node against 8 on C_int
-    return (1 + 1 / gain) / (1 + (1 + 9 / 8) / gain)
+# units of C_int and of the banks that switch in each mode
+INTEGRATOR_UNITS = 8
+PH_UNITS = 5
+TEMPERATURE_UNITS = 8
+
+
+def leakage_hold(gain, units):
+    # phi2 puts the active banks' units on the summing node against 8 on C_int
+    return (1 + 1 / gain) / (1 + (1 + units / INTEGRATOR_UNITS) / gain)
+
+
+def offsets(low, high, temps=12):
+    return dict(ota_offset_chop_low=np.full(temps, low), ota_offset_chop_high=np.full(temps, high))
 
 
 # Ideal figures against the closed forms
@@ -133,13 +143,13 @@ def test_low_gain_pulls_ph_count_to_mid(ph):
     # The held state averages u = (C_in/C_int)·V_in, and (1 − hold)·u leaks every cycle, so
     # μ' shrinks by the factor hold and the count moves toward N/2 by (1 − hold)·μ'·N/2.
     cycles = 4096
-    gain = 100.0
+    gain = 50.0
     sharp = Converter(ideal_figures(), NOMINAL)
     leaky = Converter(ideal_figures(ota_gain=np.full(12, gain)), NOMINAL)
     mu_prime = float(sharp.input_voltage(ph, 27.0, 128) / (4 * ideal_dvbe(27.0)))
 
     shift = leaky.ph_conversion(ph, 27.0, 128, cycles).ones - sharp.ph_conversion(ph, 27.0, 128, cycles).ones
-    expected = -(1 - leakage_hold(gain)) * mu_prime * cycles / 2
+    expected = -(1 - leakage_hold(gain, PH_UNITS)) * mu_prime * cycles / 2
     assert abs(expected) > 8
     assert shift == pytest.approx(expected, abs=1.5)
 
@@ -147,21 +157,119 @@ def test_low_gain_pulls_ph_count_to_mid(ph):
 def test_low_gain_lowers_temperature_count():
     # The held state averages (μ − 1/2)·(C_ext/C_int)·Vext, so μ falls by (1 − hold)·(μ − 1/2).
     cycles = 4096
-    gain = 100.0
+    gain = 50.0
     sharp = Converter(ideal_figures(), NOMINAL)
     leaky = Converter(ideal_figures(ota_gain=np.full(12, gain)), NOMINAL)
     mu = float(ideal_dvbe(27.0)) / VEXT
 
     shift = leaky.temperature_conversion(27.0, cycles).ones - sharp.temperature_conversion(27.0, cycles).ones
-    expected = -(1 - leakage_hold(gain)) * (mu - 0.5) * cycles
+    expected = -(1 - leakage_hold(gain, TEMPERATURE_UNITS)) * (mu - 0.5) * cycles
     assert expected < -8
     assert shift == pytest.approx(expected, abs=1.5)
 
 
 def test_leakage_factors(figures):
-    hold, transfer = Converter(ideal_figures(ota_gain=np.full(12, 1000.0)), NOMINAL).leakage(27.0)
-    assert transfer == pytest.approx(1 / (1 + 2.125e-3))
-    assert hold == pytest.approx(1 - 1.125e-3, rel=1e-5)
+    # 5 units against 8 in pH mode and 8 against 8 in temperature mode
+    model = Converter(ideal_figures(ota_gain=np.full(12, 1000.0)), NOMINAL)
+    hold, transfer = model.leakage(27.0, model.active_ph)
+    assert transfer == pytest.approx(1 / (1 + 1.625e-3))
+    assert hold == pytest.approx(1 - 0.625e-3, rel=1e-5)
+    hold, transfer = model.leakage(27.0, model.active_temperature)
+    assert transfer == pytest.approx(1 / (1 + 2e-3))
+    assert hold == pytest.approx(1 - 1e-3, rel=1e-5)
+
+
+def test_idle_bank_adds_no_leakage():
+    # a C_ext of twice its size leaves the pH conversion alone and leaks more in temperature mode
+    cycles = 4096
+    gain = np.full(12, 50.0)
+    model = Converter(ideal_figures(ota_gain=gain), NOMINAL)
+    wide = Converter(ideal_figures(ota_gain=gain, caps=capacitors(c_ext=(8, 8))), NOMINAL)
+    assert wide.leakage(27.0, wide.active_ph) == model.leakage(27.0, model.active_ph)
+    assert wide.ph_conversion(9.4, 27.0, 128, cycles).ones == model.ph_conversion(9.4, 27.0, 128, cycles).ones
+    assert wide.active_temperature == pytest.approx(12 / 8)
+    assert wide.leakage(27.0, wide.active_temperature)[0] < model.leakage(27.0, model.active_temperature)[0]
+
+
+# OTA offset
+
+
+@pytest.mark.parametrize("vos", [2e-3, -2e-3])
+def test_unchopped_offset_shifts_ph_count(vos):
+    # (C_in + C_bg)·Vos reads as 5·Vos at the input: 62 counts of 4096 for 2 mV
+    cycles = 4096
+    sharp = Converter(ideal_figures(), NOMINAL)
+    offset = Converter(ideal_figures(**offsets(vos, vos)), NOMINAL)
+    shift = offset.ph_conversion(7.0, 27.0, 128, cycles).ones - sharp.ph_conversion(7.0, 27.0, 128, cycles).ones
+    expected = PH_UNITS * vos / (4 * ideal_dvbe(27.0)) * cycles / 2
+    assert abs(expected) > 60
+    assert shift == pytest.approx(expected, abs=1.5)
+
+
+@pytest.mark.parametrize("vos", [1e-3, -1e-3])
+def test_unchopped_offset_shifts_temperature_count(vos):
+    # (C_bg + C_ext)·Vos against C_ext·Vext: 68 counts of 4096 for 1 mV
+    cycles = 4096
+    sharp = Converter(ideal_figures(), NOMINAL)
+    offset = Converter(ideal_figures(**offsets(vos, vos)), NOMINAL)
+    shift = offset.temperature_conversion(27.0, cycles).ones - sharp.temperature_conversion(27.0, cycles).ones
+    expected = 2 * vos / VEXT * cycles
+    assert abs(expected) > 60
+    assert shift == pytest.approx(expected, abs=1.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_chopped_offset_moves_each_half_and_cancels(sign):
+    # +3 mV in one half and −3 mV in the other: each half moves by 5·Vos/(4·ΔVBE) of its cycles
+    cycles = 4096
+    half = cycles // 2
+    vos = sign * 3e-3
+    sharp = Converter(ideal_figures(), NOMINAL).ph_conversion(8.0, 27.0, 128, cycles)
+    chopped = Converter(ideal_figures(**offsets(vos, -vos)), NOMINAL).ph_conversion(8.0, 27.0, 128, cycles)
+    expected = PH_UNITS * vos / (4 * ideal_dvbe(27.0)) * half / 2
+    assert abs(expected) > 45
+    assert chopped.bits[:half].sum() - sharp.bits[:half].sum() == pytest.approx(expected, abs=1.5)
+    assert chopped.bits[half:].sum() - sharp.bits[half:].sum() == pytest.approx(-expected, abs=1.5)
+    assert abs(int(chopped.ones) - int(sharp.ones)) <= 2
+
+
+def test_offset_share_of_a_known_part():
+    # 5·Vos/(4·ΔVBE): 2 mV against 82.2 mV at 27 °C is 0.0304
+    model = Converter(ideal_figures(**offsets(2e-3, -1e-3)), NOMINAL)
+    assert model.offset_share(27.0) == pytest.approx(5 * 2e-3 / (4 * ideal_dvbe(27.0)), rel=1e-9)
+    assert model.offset_share(27.0) == pytest.approx(0.0304, abs=1e-4)
+    assert Converter(ideal_figures(), NOMINAL).offset_share(27.0) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_share_takes_each_half_on_its_own_dvbe(order):
+    # the half with the smaller Vos has the smaller ΔVBE and the larger share, in either order
+    dvbe = (0.06, 0.1)[::order]
+    vos = (2e-3, 3e-3)[::order]
+    changed = ideal_figures(
+        dvbe_chop_low=np.full(12, dvbe[0]),
+        dvbe_chop_high=np.full(12, dvbe[1]),
+        **offsets(*vos),
+    )
+    share = Converter(changed, NOMINAL).offset_share(np.array([10.0, 40.0]))
+    assert share == pytest.approx([5 * 2e-3 / (4 * 0.06)] * 2, rel=1e-9)
+
+
+def test_offset_share_scales_with_active_banks():
+    # C_in of 2 units makes 6 active units against C_bg's 4
+    changed = ideal_figures(caps=capacitors(c_in=(2, 2)), **offsets(1e-3, 1e-3))
+    share = Converter(changed, NOMINAL).offset_share(27.0)
+    assert share == pytest.approx(6 * 1e-3 / (4 * ideal_dvbe(27.0)), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["ota_offset_chop_low", "ota_offset_chop_high"])
+def test_rejects_missing_or_garbled_offset(name):
+    with pytest.raises(ValueError, match=name):
+        Converter(ideal_figures(**{name: np.zeros(11)}), NOMINAL)
+    garbled = np.zeros(12)
+    garbled[4] = np.nan
+    with pytest.raises(ValueError, match=name):
+        Converter(ideal_figures(**{name: garbled}), NOMINAL)
 
 
 # Tables and ranges
@@ -251,9 +359,13 @@ def test_ktc_noise_scales_with_root_n():
     assert short / long == pytest.approx(2.0, rel=1e-6)
     assert short_ph / long_ph == pytest.approx(2.0, rel=1e-6)
 
-    # 36 kT/C_unit a cycle over both sides (C_in, C_bg and C_ext, twice a cycle), 38.2 µV over 1024
-    assert short == pytest.approx(38.2e-6, rel=0.005)
-    assert short == pytest.approx(np.sqrt(36 * BOLTZMANN * 300.15 / UNIT / 1024), rel=1e-9)
+    # 20 kT/C_unit a cycle over both sides (C_in and C_bg, twice a cycle), 28.5 µV over 1024
+    assert short == pytest.approx(28.5e-6, rel=0.005)
+    assert short == pytest.approx(np.sqrt(20 * BOLTZMANN * 300.15 / UNIT / 1024), rel=1e-9)
+
+    # C_ext is idle in pH mode
+    wide = Converter(ideal_figures(noise_psd=silent.noise_psd, caps=capacitors(c_ext=(8, 8))), NOMINAL)
+    assert wide.noise(7.0, 27.0, 1024)[0] == pytest.approx(short, rel=1e-12)
 
     # in pH through a unity follower and 55 mV/pH at 25 °C
     assert short_ph == pytest.approx(short / (55e-3 * 300.15 / 298.15), rel=1e-6)

@@ -1,4 +1,4 @@
-Pirel model figures: DC open-loop gain of the OTA over temperature
+Pirel model figures: DC open-loop gain and offset of the OTA over temperature and output swing
 
 * supply and bias
 VDD vdd 0 {vdd}
@@ -7,13 +7,17 @@ XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
 XLFE ib_fe ib_fe vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 
-* configuration index, decoded into the injection's sign (bit 0), the chopper (bit 1), the CMFB phase
-* (bit 2) and the input common mode (bit 3)
+* configuration index, decoded into the injection's sign (bit 0), the CMFB phase (bit 1), the input common
+* mode (bit 2), the differential output from -100 to +100 mV in 50 mV steps, and the chopper (outermost)
+* The chopper swaps the OTA's outputs, so toggling it at an output of 100 mV moved the inner outputs by
+* 200 mV in one step and the sweep failed to converge at the slow corner. The chopper therefore changes
+* once, from +100 mV to -100 mV, where the inner outputs hold still.
 VCFG cfg 0 0
 BB0 b0 0 V=floor(v(cfg)+0.25) - 2*floor((v(cfg)+0.25)/2)
-BB1 b1 0 V=floor((v(cfg)+0.25)/2) - 2*floor((v(cfg)+0.25)/4)
-BB2 b2 0 V=floor((v(cfg)+0.25)/4) - 2*floor((v(cfg)+0.25)/8)
-BB3 b3 0 V=floor((v(cfg)+0.25)/8) - 2*floor((v(cfg)+0.25)/16)
+BB2 b2 0 V=floor((v(cfg)+0.25)/2) - 2*floor((v(cfg)+0.25)/4)
+BB3 b3 0 V=floor((v(cfg)+0.25)/4) - 2*floor((v(cfg)+0.25)/8)
+BOUT out 0 V=0.05*(floor((v(cfg)+0.25)/8) - 5*floor((v(cfg)+0.25)/40)) - 0.1
+BB1 b1 0 V=floor((v(cfg)+0.25)/40)
 
 * phases and chopper, each with its complement, through 1 kOhm
 BP1 p1s 0 V=v(vdd)*(1-v(b2))
@@ -38,13 +42,14 @@ XW15 outp 0 cparasitic c=20f
 XW16 outn 0 cparasitic c=20f
 
 * summing nodes at the input common mode plus the differential output, as C_int holds them in DC
-* The inductors close this loop at DC only.
+* Half the output level on each side moves the balance there. The inductors close this loop at DC only.
 EOA oa 0 outp 0 0.5
 EOB ocm oa outn 0 0.5
-BSHC shc 0 V=0.40+0.25*v(b3)
-ESHP shp outn shc ocm 1
+BSHCP shcp 0 V=0.40+0.25*v(b3)+v(out)/2
+BSHCN shcn 0 V=0.40+0.25*v(b3)-v(out)/2
+ESHP shp outn shcp ocm 1
 LSHP shp sump 1e12
-ESHN shn outp shc ocm 1
+ESHN shn outp shcn ocm 1
 LSHN shn sumn 1e12
 
 * CMFB node at its switched-capacitor steady state, as in the loop-gain testbench
@@ -65,6 +70,12 @@ BTC tc 0 V=temper
 .control
 set num_threads=1
 option reltol=1e-6
+
+* Without a shunt and with ngspice's 50 iterations a point, some points of the swing did not converge from
+* their neighbour and fell back to an operating point from scratch, which failed or ended 0.1 dB apart. The
+* 1e15 Ohm shunt on every node lies five decades above the OTA's output resistance of a few GOhm.
+option rshunt=1e15 itl2=200
+
 let supply = @vdd[dc]
 print supply
 
@@ -72,10 +83,10 @@ print supply
 * needs an operating point from scratch. Those are fragile in this loop and cost several hundred iterations.
 * The sweep steps by 1 degC so that 27 degC lies on it. Solved on its own, each configuration's step at
 * 27 degC came out up to 3 % off its neighbours.
-dc temp 0 50 1 vcfg 0 15 1
+dc temp 0 50 1 vcfg 0 79 1
 let outcm = (v(outp) + v(outn)) / 2
 let incm = (v(inp) + v(inn)) / 2
 let vin = v(probe) / 1e4
-wrdata ota_steps.txt v(tc) v(cfg) v(outp, outn) vin outcm incm
+wrdata ota_steps.txt v(tc) v(cfg) v(b1) v(out) v(outp, outn) vin outcm incm
 .endc
 .end
