@@ -103,6 +103,7 @@ rusage traniter
 rusage tranpoints
 rusage accept
 rusage rejected
+rusage trantime
 let tclk = 1/32768
 * the supply ramps from 0 V, so take its settled value
 let vsup = vecmax(v(VDD))

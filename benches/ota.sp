@@ -13,7 +13,7 @@ OTA loop gain in the integrator, differential and common mode
 .options rshunt=1e12
 
 .param vcmin=0.5 dchop=0
-.param din=0 dins=1 dbgs=0 dbgx=1 dbgh=0 dex=1 dexh=0 dp1=0 dp2=1 drst=0
+.param din=0 dins=1 dbgs=0 dbgx=1 dbgh=0 dex=1 dexh=0 dp1=0 dp2=1 drst=0 dref=0
 .param fecm=0.65 vbe=0.70 dvbe=0.0822
 
 * switch drive and its complement, through 1 kOhm
@@ -59,14 +59,15 @@ XDP2E P2E P2EB tb_level on={dp2}
 XDP1 P1 P1B tb_level on={dp1}
 XDP2 P2 P2B tb_level on={dp2}
 XDRST RSTD RSTDB tb_level on={drst}
+XDREF REF REFB tb_level on={dref}
 XDCHP CHOP CHOPB tb_level on={dchop}
 XDCKC CKC CKCB tb_level on=0
 XDPRE PREB PRE tb_level on=0
 
 * converter core around the break
-XINT VDD 0 FE_P FE_N VBE1 VBE24 VRL VRH VCM RP RN OUTP OUTN SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXB SEXH SEXHB P1E P1EB P2E P2EB RSTD RSTDB sc_int
-XOTA VDD 0 IB_OTA FP FN OUTP OUTN VCM P1 P1B P2 P2B CHOP CHOPB VCMFB VBN ota
-XCMP VDD 0 OUTP OUTN CKC PREB BS comparator
+XINT VDD 0 FE_P FE_N VBE1 VBE24 VRL VRH VCM RP RN OUTP OUTN SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH P1E P2E RSTD REF REFB sc_int
+XOTA VDD 0 IB_OTA FP FN OUTP OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN ota
+XCMP VDD 0 OUTP OUTN CKC PREB BS BSB comparator
 
 * wire loads as in the core
 XW1 OUTP 0 cparasitic c=20f
@@ -153,6 +154,7 @@ set l_exh  = ( 0 0 1 0 0 1 0 0 1 )
 set l_p1   = ( 0 0 0 0 1 1 1 0 0 )
 set l_p2   = ( 1 1 1 1 0 0 0 1 1 )
 set l_rst  = ( 0 0 0 0 0 0 1 1 1 )
+set l_ref  = ( 0 0 1 1 0 1 0 0 1 )
 set cms = ( 0.40 0.50 0.58 0.65 )
 
 * The gain is also taken over the integrator's output swing, in the pH phi2
@@ -177,6 +179,7 @@ foreach k 1 2 3 4 5 6 7 8 9
     alterparam dp1 = $l_p1[$k]
     alterparam dp2 = $l_p2[$k]
     alterparam drst = $l_rst[$k]
+    alterparam dref = $l_ref[$k]
     alterparam dchop = $ch
     reset
     set cmlist = ( $cms )

@@ -157,6 +157,109 @@ So trapezoidal integration stops at the slow corner and moves the count at the f
 
 None of these halves the time, and the ones that gain most lose robustness, which the conversion rows need more. The kept deck is unchanged. Halving the time would take half the PSP devices or half the Newton iterations, and neither the deck's tolerances nor its time steps reach that without runs that stop. The figure stays open in signoff/pending.
 
+Device evaluations of a conversion
+----------------------------------
+
+A conversion's cost is the number of PSP evaluations, which is the number of Newton iterations times the number of MOS devices, because every device is evaluated on every iteration. The convert bench prints both from ngspice's own rusage and the netlist (newton_iterations, mos_devices, evaluations_per_cycle over every clock cycle of the run, the supply ramp and the idle cycles included), and the conversion_cost rows hold the figure at 800,000 a cycle. The circuit before this work needed 4,690 iterations a cycle with 356 devices, about 1.67 million, so the work had to halve it.
+
+Each trial below ran pH 7 at tt in the convert deck for 13 or 23 clock cycles (the first three are the ramp and the idle cycles), run directly in ngspice on decks that ``signoff sim`` wrote, and is judged by its iterations a cycle. A Newton solve that fails is retried with a step cut by 8 from its own last iterate, and shows as an accepted step more than ten times shorter than the one before it away from any breakpoint. Those collapses are counted too, since each costs several failed solves of 100 iterations and is where a run can stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - trial
+     - iterations a cycle, and what it showed
+   * - the old circuit and deck (356 devices, steps held to 0.1 µs)
+     - 4,494 (13 cycles) and 4,580 (23), with 1,044 accepted and 316 rejected points a cycle and no collapsed step
+   * - the same with steps up to 0.5 µs
+     - 4,082. The quiet half-cycles then take 21 points instead of 103.
+   * - the same with itl4 of 5 or 20
+     - exactly as before, because ngspice raises the transient iteration limit to 100 whatever itl4 says
+   * - the same with trtol 12 or 3
+     - 2,716, and a stop at cycle 1.5, so the step control alone is no lever
+   * - first new circuit (307 devices): each late phase one slow inverter behind its early phase, so both fall in one burst, single-NMOS switches where the nodes allow, idle banks on VCM, switch logic of complex gates
+     - 3,215 with steps up to 0.5 µs and 3,926 with 0.1 µs, but about one collapsed step a cycle, all 110 to 130 ns after a clock edge. Clock edges of one, two or five segments instead of ten gave 3,267, 3,170 and a stop, and leaving out the count's bridges 3,386.
+   * - 281 devices (merged bias devices, NMOS reset and summing switches)
+     - stopped at tt at 656.24 µs and at the slow corner at 290.07 µs, each 0.11 to 0.15 µs after a falling clock edge, and at the slow corner at 20.1 µs, while the OTA's loop started under 0.5 µs steps
+   * - steps held to 5 ns, for diagnosis
+     - 15,007 and no collapsed step, so the failures come from long steps into the delayed phase edges
+   * - 50 or 100 fF on the delay outputs, a faster late stage, sharpened delay outputs, two graded stages before the phase NOR gates, or delays slow both ways
+     - each still about one collapsed step a cycle at the same edges
+   * - the old clock generator with every other new block
+     - 4,049 and no collapsed step, which put the cause in the merged edges
+   * - late phases that close 100 to 200 ns after their early phases and open within nanoseconds of them (289 devices)
+     - 3,511, and 0 to 2 collapsed steps in 12 cycles at tt, slow and fast
+   * - the same with a charge tolerance of 3e-16 C or 1e-15 C
+     - 2,857 (slow 3,033, fast 2,866) with no stop, or 2,455 with a stop at the slow corner in the second cycle
+   * - kept: 269 devices (early phases straight from the NOR pair, single-NMOS switches in the OTA's chopper input and CMFB), 3e-16 C, steps up to 2 µs and a pace source up to the second clock edge
+     - 2,791 (slow 2,843, fast 2,640) over 23 cycles. After the pace source ends, the only short steps left are those that land on a clock edge's breakpoint.
+
+So the failures were not in the long steps themselves but in what those steps ran into. The old clock generator closed an island's summing side (early phase) and its input side (late phase) 200 ns apart, each as an edge of its own. Closing both within a few nanoseconds made every island draw its charge through two switches that were both still turning on, and a Newton solve across that, after a step of 15 to 20 ns grown in the quiet gap, failed and was retried from its own wild iterate. The late phase now closes well after its early phase and opens a few nanoseconds after it, which bottom-plate sampling needs, so the opening burst holds no charge transfer.
+
+The whole conversions of the kept circuit, all of them run with ``signoff sim``, count exactly as before this work, with decision_flips 0 in each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - conversion
+     - count
+     - Newton iterations
+     - device evaluations a cycle
+   * - pH 4, 7 and 10 at tt
+     - 32, 64, 96
+     - 346,074, 365,379 and 347,188
+     - 697,333, 736,232 and 699,577
+   * - temperature at tt, slow and fast
+     - 88, 79, 95
+     - 374,895 at tt
+     - 712,698, 743,305 and 689,513
+
+The same four conversions that the review of the built circuit named were run again on the kept circuit at a relative tolerance of 1e-4, ten times tighter than the kept deck's, with nothing else changed (decks that ``signoff sim`` wrote, run directly in ngspice, 20 to 22 minutes each on a loaded machine). The bitstream is BS 10 ns after every rising clock edge of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conversion
+     - count at 1e-3 and 1e-4
+     - Newton iterations at 1e-4
+     - bitstream
+   * - pH 4 at tt
+     - 32 and 32
+     - 742,175
+     - differs at edges 113 and 114, where the kept run has its 1 one cycle earlier
+   * - pH 7 at tt
+     - 64 and 64
+     - 758,210
+     - equal
+   * - pH 4 at fast
+     - 32 and 32
+     - 693,387
+     - differs at edges 7 and 9, 37 and 38, and 107 and 110, each a 1 that the kept run takes one to three cycles earlier
+   * - temperature at slow
+     - 79 and 79
+     - 789,134
+     - equal
+
+So the counts agree, and two of the four bitstreams do not. Each difference moves a single 1 within a few cycles and leaves the count as it was, which is what a decision on a residue within the solver's tolerance of zero does in a first-order loop. At reltol 1e-3 ngspice converges the integrator's output nodes, which sit near 0.5 V, to about 0.5 mV, so a residue of that size can be decided either way. These runs did not save the integrator's output, so the residue at those edges was not read.
+
+Comparator re-decided in the gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first new circuit the comparator kept its strobe through the whole non-overlap gap after the falling edge. Waveforms of four cycles of pH 7 at tt showed it deciding correctly within 2 ns and then, 130 ns later, where the delay output began to move under a step of about 20 ns, its outputs swapping (cycle 8) or settling halfway (cycle 7). In cycle 8 the input was +1.84 mV and BS became 0. The StrongARM latch with its tail on is bistable, and a long step made its other state a solution of the discretised equations, which is the mechanism of the flip at the slow corner recorded above, moved into the comparator. The strobe now ends about 10 to 16 ns after CK falls, while the solver is still taking the short steps of the clock edge, and the latch then sits with its tail off until the precharge. BS is held by a set-reset latch whose set and reset devices drive both nodes and whose keeper is too weak (0.15 µm/12 µm) to turn a node with 40 fF over within tens of nanoseconds, so a long step cannot make the other state a solution either. The strobe bench resolves ±10 µV within 3.8 ns at every corner.
+
+Idle capacitor banks
+~~~~~~~~~~~~~~~~~~~~
+
+Every island used to share one summing node, so in pH mode C_ext's summing plates switched with C_in's and C_bg's, and in temperature mode C_in's did. The OTA's offset then reached the integrator through 9 units in both modes. Mode switches now hold the idle bank's summing plates on VCM, so the offset gain is (C_in + C_bg)/C_int = 5/8 in pH mode and (C_bg + C_ext)/C_int = 8/8 in temperature mode, against 9/8 before. The model takes each seeded part's OTA offset in each chopper state from its OTA deck and prints its largest share of full scale in a chop half (offset_share). Over two seeded parts at each corner it read 0.018 to 0.140, and part 2 at tt, whose OTA offset is 8.4 mV, reads 0.136. That part uses about 0.49 + 0.14 = 0.63 of full scale in a chop half at pH 4 or 10. full_scale keeps the signal's share alone, as the specification defines it.
+
+OTA gain over its output swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ota bench and the model's OTA deck now hold the differential output at −100, −50, 0, +50 and +100 mV about its common mode. At tt and fast the gain moves by 0.1 to 0.5 dB over that range. At the slow corner it falls from about 81 dB at balance to 79.7 dB at ±50 mV and 75.1 dB at +100 mV, where the second NMOS cascode (XMN9, XMN10) keeps about 36 mV of VDS at 0 °C. That is still above the 70 dB of ota_gain, so the cascode's bias was not moved. The seeded parts of the model deck read down to 72.4 dB at the slow corner.
+
+Three failures came up in these benches. At the slow corner φ1 at −50 mV lost its operating point in the ota bench and fell back on a transient operating point at −4.5 mV, which the bench's level check caught. Every point of that bench is solved from scratch, so the swing is taken there in φ2 only, where every point converged, and the model deck covers it in both CMFB phases. In the model deck the chopper first toggled at every other configuration, and each toggle at ±100 mV moved the OTA's inner outputs by 200 mV in one step, which failed the slow sweep. The chopper now changes once, between +100 mV and −100 mV. Some 1 °C steps of that sweep still ran out of ngspice's 50 iterations, and their restart from scratch landed 0.1 dB off its neighbours, so every node has a 1e15 Ω shunt and each point 200 iterations, which agrees with a run at reltol 1e-5 within 0.02 dB.
+
 Failures at the crossings
 -------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, and R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
+The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan, and R21 to R27 from the review of the built specification. The work on R21 to R24 changed the clock phases, the comparator and the switch network, and that changed plan was reviewed again in the same way (R28 onward). The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ The plan was reviewed against the specification before any design work, and the 
      - The comparator's decision can flip within 5 ns after the edge at which the sequencer samples BS, and the count moved by 2 with 6 ns of clock delay.
      - blocks a row, verification gap
      - The comparator has its own strobe and precharge from clkgen. CKC is high only in the gap from the end of early φ1 to the start of early φ2, while the output holds, and the precharge starts at late φ2, after the tail is off (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench clocks the sequencer from CLK through an adc_bridge 5 ns late.
-     - decision_timing (temperature conversion at all three corners) and decision_timing_ph (pH 4, 7 and 10 at tt), each holding the convert bench's decision_flips at 0, with tests/test_timing.py on synthetic BS waveforms. Met at tt and fast and in the pH runs. At slow it reads 1, a latch flipped by a Newton step across the early-φ1 edge rather than a decision, and it stays open in signoff/pending.
+     - decision_timing (temperature conversion at all three corners) and decision_timing_ph (pH 4, 7 and 10 at tt), each holding the convert bench's decision_flips at 0, with tests/test_timing.py on synthetic BS waveforms. The strobe has since been shortened (R22), and both rows are met.
    * - R12
      - One 128-cycle conversion took 17 to 18 minutes of one core, against 10.
      - misses a budget
      - Not met. Nearly all of the time is PSP evaluation, about 350 devices at some 4,100 Newton iterations a cycle. Eight deck settings were tried (Design notes, 'Conversion time'), and those that gained most made runs stop, so the deck is unchanged.
-     - The README's measured CPU time of one conversion and CI's own time, both open in signoff/pending.
+     - Superseded by R21: the conversion_cost rows, the README's measured CPU time of one conversion, and CI's own time.
    * - R13
      - After a stopped run ngspice segfaulted as the agreement bench quit the cosimulation, so CI showed the exit code instead of the solver's message.
      - hides a cause
@@ -112,3 +112,38 @@ The plan was reviewed against the specification before any design work, and the 
      - costs margin
      - None. The error is a tenth of a count at most and the next decision comes 15 µs later.
      - The conversion rows, which hold with it.
+   * - R21
+     - A 128-cycle conversion took 21 to 25 core-minutes at reltol 1e-3, about 4,690 Newton iterations a cycle times 356 MOS devices (1.67 million device evaluations a cycle), and CI took 341 core-minutes, so a 2-core machine would need about 170 minutes.
+     - blocks landings on smaller machines, misses the CI aim
+     - Design notes, 'Device evaluations of a conversion': 269 devices (merged bias devices, single-NMOS switches where the nodes allow, switch logic of complex gates, early phases straight from the phase generator), late phases that close well after their early phases, a short comparator strobe, a charge tolerance of 3e-16 C, steps up to 2 µs and a pace source over the OTA's start-up.
+     - conversion_cost (temperature conversion at all three corners) and conversion_cost_ph (pH 4, 7 and 10 at tt), at most 800,000: 686,000 to 743,000 in the runs of the design notes. The four conversions rerun at reltol 1e-4 count the same, and two of their bitstreams differ by a decision moved a few cycles.
+   * - R22
+     - At the slow corner the set-reset latch holding BS flipped 0.52 µs after a rising edge, a latch thrown by a Newton step, and decision_flips saw only counted cycles.
+     - a row missed by the simulation's accuracy
+     - decision_flips counts every BS change after the first clock edge outside the window from a falling clock edge to 1 µs after it. The latch's keeper is too weak to turn its 40 fF nodes over within a long step, and the StrongARM's strobe ends 10 to 16 ns after the falling edge, because the first new circuit showed the StrongARM itself re-deciding 130 ns into a long strobe (Design notes, 'Comparator re-decided in the gap').
+     - decision_timing and decision_timing_ph, 0 at every corner, tests/test_timing.py with a flip in an idle cycle, and the agreement bench, which prints the figure too.
+   * - R23
+     - The idle bank's summing plates switched in both modes, so the OTA's offset and noise reached the integrator through 9 units instead of 5 (pH) or 8 (temperature).
+     - costs margin
+     - Static mode switches hold the idle bank's summing plates on VCM, and the model carries each seeded part's OTA offset in each chop half and prints offset_share.
+     - The model bench's offset_share (0.018 to 0.140 over two seeded parts a corner, Design notes, 'Idle capacitor banks'), and the agreement and mismatch conversions.
+   * - R24
+     - ota_gain and the model's leakage took the OTA's gain at balance, while the slow corner's outputs swing −85 to +39 mV.
+     - verification gap
+     - The ota bench and the model deck hold the output at up to ±100 mV. The lowest gain is 75.1 dB at the slow corner, so the cascode bias stays.
+     - ota_gain over ±100 mV at every corner (81.5, 75.1 and 73.2 dB at tt, slow and fast), and the model's leakage.
+   * - R25
+     - The ladder's code-dependent current through VRL and VRH adds DNL that grows with the references' source impedance, which the datasheet does not bound.
+     - hidden operating condition
+     - Not built yet.
+     - Open.
+   * - R26
+     - A reading of a 1024-cycle pH and a 4096-cycle temperature conversion costs 257 nJ at tt.
+     - costs energy
+     - Not built yet.
+     - Open.
+   * - R27
+     - The worst full scale, 0.546 over 10 seeded parts a corner, has no stated σ or yield.
+     - margin unstated
+     - Not built yet.
+     - Open.

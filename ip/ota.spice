@@ -1,5 +1,5 @@
 * Chopped folded-cascode OTA with switched-capacitor common-mode feedback
-.subckt ota VDD VSS IB INP INN OUTP OUTN VCM P1 P1B P2 P2B CHOP CHOPB VCMFB VBN
+.subckt ota VDD VSS IB INP INN OUTP OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN
 
 * bias diode for the 100 nA IB_OTA sink, mirrored in 50 nA halves
 XMP0 IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1

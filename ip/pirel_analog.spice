@@ -20,7 +20,7 @@ XSW VDD VSS P1 P1B P2 P2B BS BSB REF_SEL CHOP
 XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN
 + P1 P1B P2 P2B SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH
 + P1E P2E INT_RST REF_SEL REFB sc_int
-XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P1B P2 P2B CHOP CHOPB VCMFB VBN ota
+XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN ota
 XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
 
 * estimated wire loads

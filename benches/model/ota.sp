@@ -19,21 +19,17 @@ BB3 b3 0 V=floor((v(cfg)+0.25)/4) - 2*floor((v(cfg)+0.25)/8)
 BOUT out 0 V=0.05*(floor((v(cfg)+0.25)/8) - 5*floor((v(cfg)+0.25)/40)) - 0.1
 BB1 b1 0 V=floor((v(cfg)+0.25)/40)
 
-* phases and chopper, each with its complement, through 1 kOhm
+* phases, and the chopper with its complement, through 1 kOhm
 BP1 p1s 0 V=v(vdd)*(1-v(b2))
 RP1 p1s p1 1k
-BP1B p1bs 0 V=v(vdd)*v(b2)
-RP1B p1bs p1b 1k
 BP2 p2s 0 V=v(vdd)*v(b2)
 RP2 p2s p2 1k
-BP2B p2bs 0 V=v(vdd)*(1-v(b2))
-RP2B p2bs p2b 1k
 BCH chs 0 V=v(vdd)*v(b1)
 RCH chs chop 1k
 BCHB chbs 0 V=v(vdd)*(1-v(b1))
 RCHB chbs chopb 1k
 
-XOTA vdd 0 ib_ota inp inn outp outn vcm p1 p1b p2 p2b chop chopb vcmfb vbn ota
+XOTA vdd 0 ib_ota inp inn outp outn vcm p1 p2 chop chopb vcmfb vbn ota
 
 * output routes
 * The integrator's capacitors and the comparator's gates draw no DC current, so they are left out. Their
