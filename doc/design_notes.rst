@@ -243,6 +243,8 @@ The same four conversions that the review of the built circuit named were run ag
 
 So the counts agree, and two of the four bitstreams do not. Each difference moves a single 1 within a few cycles and leaves the count as it was, which is what a decision on a residue within the solver's tolerance of zero does in a first-order loop. At reltol 1e-3 ngspice converges the integrator's output nodes, which sit near 0.5 V, to about 0.5 mV, so a residue of that size can be decided either way. These runs did not save the integrator's output, so the residue at those edges was not read.
 
+The pH 7 conversion of the kept circuit also reaches its end at the first two crossings of benches/crossings.toml (``signoff sim benches/crossings.toml convert --samples 0 --at ph=7 --at mode=0``). Slow and cold counts 64 with decision_flips 0, 377,485 Newton iterations and 760,625 device evaluations a cycle in 545 s of transient time. Fast and hot at 1.14 V counts 64 with decision_flips 0, 339,735 iterations and 684,560 evaluations a cycle in 489 s.
+
 Comparator re-decided in the gap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

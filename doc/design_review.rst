@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan, and R21 to R27 from the review of the built specification. The work on R21 to R24 changed the clock phases, the comparator and the switch network, and that changed plan was reviewed again in the same way (R28 onward). The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
+The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan, and R21 to R27 from the review of the built specification. The work on R21 to R24 changed the clock phases, the comparator and the switch network, and that changed plan was reviewed again in the same way (R28 to R32). That review also worked the phase order, the strobe against the earliest φ2 edge, the keeper's hold through the precharge, the C_bg drives in every state, the idle bank's charge on VCM, switch resistance at the slow corner, reset, mode and chopper changes, and the merged bias, and showed no fault there. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The plan was reviewed against the specification before any design work, and the 
      - margin unstated
      - Not built yet.
      - Open.
+   * - R28
+     - The changed plan gave C_ext's short drive as OAI21(P1B, P2B, BS), which reads as NOT BS. Built that way, C_ext's input plates float in φ1 whenever BS = 1, the reference charge of a temperature conversion sums to at most one step, and a behavioural run of 128 cycles counts 127 against 87.7.
+     - breaks a row if built as written
+     - The gate takes P1B as its single input, so SEXH = NOT(P1B·(P2B + BS)) = P1 + P2·BSB, as the comment beside the gate in the switch logic states it. tests/test_swlogic.py solves the switch logic at the slow corner, 0 °C and 1.14 V in φ1, the gap and φ2 for both BS, both modes and both chopper states, and checks every drive and complement against the phase table. A copy with the gate's inputs in the order of the plan's text failed it (run once, not kept as a fault).
+     - tests/test_swlogic.py, and the temperature conversions (88, 79 and 95 at tt, slow and fast).
+   * - R29
+     - INT_RST drives the reset switches with no buffer in the macro, so in the convert bench their gates follow the sequencer's bridge and not the chip's supply, which could also hold a gate high while VDD ramps.
+     - bench hazard
+     - No change. The sequencer holds INT_RST, REF_SEL and CHOP low while RST_N is low, which covers the supply ramp, and the bridges' high level is the corner's supply. The pin loads the sequencer's output cell with two minimum NMOS gates and their wiring only.
+     - The convert deck as read, and the startup bench, whose INT_RST ramps with the supply.
+   * - R30
+     - decision_flips ignores every BS change up to 1 µs after the falling edge, so it cannot see BS move when late φ2 restores the precharge and the keeper alone holds the latch (234 to 436 ns after the edge).
+     - verification gap
+     - No change to the window, because an input within the comparator's resolution can still resolve after the strobe (R15). The strobe bench reads BS at the next rising edge, after the precharge, and fails on any BS edge that is not a changed decision, so a flip at the handover is a decision error there.
+     - strobe_decisions (decision_errors 0 at every corner, inputs of ±10 µV to ±10 mV), and the strobe bench at the crossings.
+   * - R31
+     - With PD asserted the clock generator, switch logic and strobe keep toggling, since no phase equation has a PD term, and the summing plates switch onto an undriven VCM.
+     - the plan's power-down not met
+     - Not built yet. Gating both early phases and the strobe with PD, and resetting the latch, is the fix the review proposed.
+     - Open, with the power-down.
+   * - R32
+     - conversion_cost holds device evaluations, not the CPU time of a conversion, and about 6 µs an evaluation is what 10 minutes allows.
+     - verification gap
+     - The row stays on counts, because seconds on a shared machine vary from run to run. The convert and agreement benches now print transient_seconds, ngspice's own CPU time of the transient, beside the counts, and the README gives it.
+     - tests/test_logs.py and tests/test_timing.py, and the run_time row of signoff/pending.

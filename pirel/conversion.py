@@ -44,4 +44,5 @@ def run_figures(folder, log_name, netlist_name):
         "mos_devices": devices,
         "run_cycles": cycles,
         "evaluations_per_cycle": usage["iterations"] * devices / cycles,
+        "transient_seconds": usage["seconds"],
     }

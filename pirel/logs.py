@@ -114,11 +114,12 @@ RUSAGE_LINES = {
     "Transient timepoints": "points",
     "Accepted timepoints": "accepted",
     "Rejected timepoints": "rejected",
+    "Transient analysis time": "seconds",
 }
 
 
 def read_rusage(text):
-    """The transient's Newton iterations and time points as ngspice's rusage prints them, each once."""
+    """The transient's Newton iterations, time points and CPU seconds as ngspice's rusage prints them, each once."""
     found = {}
     for number, line in enumerate(text.splitlines(), start=1):
         name, equals, value = line.partition("=")
@@ -128,10 +129,10 @@ def read_rusage(text):
         if key in found:
             raise SimulationError(f"line {number}: {name.strip()} is printed twice")
         try:
-            count = int(value.strip())
+            count = float(value.strip()) if key == "seconds" else int(value.strip())
         except ValueError:
-            raise SimulationError(f"line {number}: {name.strip()} is not a count: {line.strip()!r}") from None
-        if count < 0:
+            raise SimulationError(f"line {number}: {name.strip()} is not a number: {line.strip()!r}") from None
+        if not count >= 0:
             raise SimulationError(f"line {number}: {name.strip()} is negative")
         found[key] = count
 

@@ -82,19 +82,26 @@ RUSAGE = """Transient iterations = 625967
 Transient timepoints = 188768
 Accepted timepoints = 144720
 Rejected timepoints = 44048
+Transient analysis time = 1380.2
 """
 
 
 def test_rusage_counts():
-    usage = read_rusage("Doing analysis\n" + RUSAGE + "Transient analysis time = 1380.2\n")
-    assert usage == {"iterations": 625967, "points": 188768, "accepted": 144720, "rejected": 44048}
+    usage = read_rusage("Doing analysis\n" + RUSAGE)
+    assert usage == {"iterations": 625967, "points": 188768, "accepted": 144720, "rejected": 44048, "seconds": 1380.2}
 
 
 def test_rusage_refuses_a_missing_a_garbled_or_a_repeated_count():
     with pytest.raises(SimulationError, match="Rejected timepoints"):
         read_rusage(RUSAGE.replace("Rejected timepoints = 44048\n", ""))
-    with pytest.raises(SimulationError, match="not a count"):
+    with pytest.raises(SimulationError, match="not a number"):
         read_rusage(RUSAGE.replace("= 625967", "= 6259e2x"))
+    with pytest.raises(SimulationError, match="not a number"):
+        read_rusage(RUSAGE.replace("= 625967", "= 625967.5"))
+    with pytest.raises(SimulationError, match="Transient analysis time"):
+        read_rusage(RUSAGE.replace("Transient analysis time = 1380.2\n", ""))
+    with pytest.raises(SimulationError, match="negative"):
+        read_rusage(RUSAGE.replace("= 1380.2", "= -1"))
     with pytest.raises(SimulationError, match="twice"):
         read_rusage(RUSAGE + "Transient iterations = 1\n")
     with pytest.raises(SimulationError, match="add up"):

@@ -102,6 +102,7 @@ RUSAGE = """Transient iterations = 626000
 Transient timepoints = 188768
 Accepted timepoints = 144720
 Rejected timepoints = 44048
+Transient analysis time = 512.3
 """
 
 
@@ -135,6 +136,7 @@ def test_post_counts_a_flip_and_the_cost(tmp_path):
     assert figures["newton_iterations"] == "626000"
     assert figures["mos_devices"] == "7"
     assert float(figures["evaluations_per_cycle"]) == pytest.approx(626000 * 7 / 133.5, rel=1e-5)
+    assert figures["transient_seconds"] == "512.3"
 
 
 def test_post_fails_without_waves(tmp_path):

@@ -14,13 +14,17 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. A conversion takes 21 to 25 minutes of one core in CI, where the sign-off runs eight of them at a time on eight cores, and the whole of CI took 48 minutes (2851 s, on b46df51). The plan allows 10 minutes for a conversion, and the specification aims CI at 30 minutes on 8 cores, which the twelve conversions alone exceed. Both stay open in signoff/pending, and Design notes, 'Conversion time', give the trials.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
 
-The comparator now evaluates only in the non-overlap gap after φ1, on the held integrator output, and is precharged from late φ2 (Design notes, 'Comparator decision moved at the sampling edge'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the counted cycles in which BS is not constant from 100 ns before to 1 µs after the sampling edge. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
+A conversion now costs about 700,000 device evaluations a clock cycle (Newton iterations times the 269 MOS devices, over every cycle of the run), half of what it cost before, and 8 to 9 minutes of one core (CI_CONVERSION). Design notes, 'Device evaluations of a conversion', give each trial with its counts. The circuit has fewer devices (merged bias devices, single-NMOS switches where the nodes allow, switch logic of complex gates), each late phase closes 100 to 200 ns after its early phase so that no island's two sides close together, and the deck takes steps of up to 2 µs. The same conversions at a relative tolerance ten times tighter count the same.
 
-Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every row that signoff judged there is met, and both conversions count 64 (doc/crossings.rst, written by `make crossings`). The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
+The comparator evaluates for only 10 to 16 ns after CLK falls, on the held integrator output, and then rests with its tail off until late φ2 restores the precharge. BS is held by a set-reset latch whose set and reset devices drive both nodes past a weak keeper, so a long solver step cannot throw it (Design notes, 'Comparator re-decided in the gap'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the BS changes in any cycle after the first clock edge outside the window from the falling edge to 1 µs after it. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
-The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed, and the changes to the convert deck that let the runs reach their end: clock edges crossed in 1 ns segments, the supply ramped in 0.5 µs segments, and steps held to 0.1 µs. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
+In each mode the bank that the mode leaves idle holds its summing plates on VCM, so the OTA's offset reaches the integrator through 5 units in pH mode and 8 in temperature mode instead of 9 (Design notes, 'Idle capacitor banks'). The error model carries each seeded part's OTA offset in each chop half and prints its share of full scale.
+
+Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). CROSSINGS_STATUS The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
+
+The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed. The convert deck crosses every clock edge in 1 ns segments and ramps the supply in 0.5 µs segments, and a pace source keeps the steps short while the OTA's loop starts. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
 Figures below come from `signoff run signoff/pirel.toml` on this commit's circuit (the run in .ci/run). Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
 
