@@ -260,7 +260,9 @@ OTA gain over its output swing
 
 The ota bench and the model's OTA deck now hold the differential output at −100, −50, 0, +50 and +100 mV about its common mode. At tt and fast the gain moves by 0.1 to 0.5 dB over that range. At the slow corner it falls from about 81 dB at balance to 79.7 dB at ±50 mV and 75.1 dB at +100 mV, where the second NMOS cascode (XMN9, XMN10) keeps about 36 mV of VDS at 0 °C. That is still above the 70 dB of ota_gain, so the cascode's bias was not moved. The seeded parts of the model deck read down to 72.4 dB at the slow corner.
 
-Three failures came up in these benches. At the slow corner φ1 at −50 mV lost its operating point in the ota bench and fell back on a transient operating point at −4.5 mV, which the bench's level check caught. Every point of that bench is solved from scratch, so the swing is taken there in φ2 only, where every point converged, and the model deck covers it in both CMFB phases. In the model deck the chopper first toggled at every other configuration, and each toggle at ±100 mV moved the OTA's inner outputs by 200 mV in one step, which failed the slow sweep. The chopper now changes once, between +100 mV and −100 mV. Some 1 °C steps of that sweep still ran out of ngspice's 50 iterations, and their restart from scratch landed 0.1 dB off its neighbours, so every node has a 1e15 Ω shunt and each point 200 iterations, which agrees with a run at reltol 1e-5 within 0.02 dB.
+Three failures came up in these benches. At the slow corner φ1 at −50 mV lost its operating point in the ota bench and fell back on a transient operating point at −4.5 mV, which the bench's level check caught. Every point of that bench is solved from scratch, so the swing is taken there in φ2 only, where every point converged, and the model deck covers it in both CMFB phases. In the model deck the chopper first toggled at every other configuration, and each toggle at ±100 mV moved the OTA's inner outputs by 200 mV in one step, which failed the slow sweep. The chopper now changes once, between +100 mV and −100 mV. Some 1 °C steps of that sweep still ran out of ngspice's 50 iterations, and their restart from scratch landed 0.1 dB off its neighbours, so every node had a 1e15 Ω shunt and each point 200 iterations, which agreed with a run at reltol 1e-5 within 0.02 dB.
+
+With the OTA's single-NMOS input chopper and CMFB switches, the model deck's first point failed from scratch at the slow corner, on the nominal part and on seeded part 2, after every fallback of ngspice ('trouble with node ib_ota'). ngspice's gmin stepping takes its iterations a step from itl2 and ends at the larger of gmin (1e-12 S) and the shunt, and then drops to the shunt in one solve, which at 1e15 Ω is a drop of three decades. Transmission gates in the input chopper alone did not change the failure. Part 2 converged with shunts of 1e12, 1e13 and 1e14 Ω, and a gmin factor of 2 rescued the nominal part but not part 2. The shunt is now 1e12 Ω, equal to gmin, so the stepping ends where the shunt is. It loads the cascodes as in the ota bench and reads the gain 0.34 dB low at tt (81.01 against 81.35 dB), which only adds leakage to the model. Five seeded parts and the nominal part at the slow corner then converged (``signoff sim signoff/pirel.toml model --corner slow --samples 5``).
 
 Failures at the crossings
 -------------------------

@@ -68,9 +68,12 @@ set num_threads=1
 option reltol=1e-6
 
 * Without a shunt and with ngspice's 50 iterations a point, some points of the swing did not converge from
-* their neighbour and fell back to an operating point from scratch, which failed or ended 0.1 dB apart. The
-* 1e15 Ohm shunt on every node lies five decades above the OTA's output resistance of a few GOhm.
-option rshunt=1e15 itl2=200
+* their neighbour and fell back to an operating point from scratch, which failed or ended 0.1 dB apart.
+* ngspice's gmin stepping ends at the larger of gmin (1e-12 S) and the shunt, and then drops to the shunt in
+* one solve. With a 1e15 Ohm shunt that last drop of three decades failed at the slow corner's first point,
+* so the shunt equals gmin. It loads the cascodes and reads the gain about 0.35 dB low, which only adds
+* leakage to the model.
+option rshunt=1e12 itl2=200
 
 let supply = @vdd[dc]
 print supply

@@ -22,7 +22,7 @@ The comparator evaluates for only 10 to 16 ns after CLK falls, on the held integ
 
 In each mode the bank that the mode leaves idle holds its summing plates on VCM, so the OTA's offset reaches the integrator through 5 units in pH mode and 8 in temperature mode instead of 9 (Design notes, 'Idle capacitor banks'). The error model carries each seeded part's OTA offset in each chop half and prints its share of full scale.
 
-Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). CROSSINGS_STATUS The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
+Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every one of the 43 rows that signoff judged there is met, and both conversions count 64 with decision_flips 0 (doc/crossings.rst, written by `make crossings` on this circuit). The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed. The convert deck crosses every clock edge in 1 ns segments and ramps the supply in 0.5 µs segments, and a pace source keeps the steps short while the OTA's loop starts. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
