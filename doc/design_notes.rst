@@ -262,7 +262,7 @@ The ota bench and the model's OTA deck now hold the differential output at −10
 
 Three failures came up in these benches. At the slow corner φ1 at −50 mV lost its operating point in the ota bench and fell back on a transient operating point at −4.5 mV, which the bench's level check caught. Every point of that bench is solved from scratch, so the swing is taken there in φ2 only, where every point converged, and the model deck covers it in both CMFB phases. In the model deck the chopper first toggled at every other configuration, and each toggle at ±100 mV moved the OTA's inner outputs by 200 mV in one step, which failed the slow sweep. The chopper now changes once, between +100 mV and −100 mV. Some 1 °C steps of that sweep still ran out of ngspice's 50 iterations, and their restart from scratch landed 0.1 dB off its neighbours, so every node had a 1e15 Ω shunt and each point 200 iterations, which agreed with a run at reltol 1e-5 within 0.02 dB.
 
-With the OTA's single-NMOS input chopper and CMFB switches, the model deck's first point failed from scratch at the slow corner, on the nominal part and on seeded part 2, after every fallback of ngspice ('trouble with node ib_ota'). ngspice's gmin stepping takes its iterations a step from itl2 and ends at the larger of gmin (1e-12 S) and the shunt, and then drops to the shunt in one solve, which at 1e15 Ω is a drop of three decades. Transmission gates in the input chopper alone did not change the failure. Part 2 converged with shunts of 1e12, 1e13 and 1e14 Ω, and a gmin factor of 2 rescued the nominal part but not part 2. The shunt is now 1e12 Ω, equal to gmin, so the stepping ends where the shunt is. It loads the cascodes as in the ota bench and reads the gain 0.34 dB low at tt (81.01 against 81.35 dB), which only adds leakage to the model. Five seeded parts and the nominal part at the slow corner then converged (``signoff sim signoff/pirel.toml model --corner slow --samples 5``).
+With the OTA's single-NMOS input chopper and CMFB switches, the model deck's first point, at −100 mV of output, failed from scratch at the slow corner, on the nominal part and on seeded part 2, after every fallback of ngspice ('trouble with node ib_ota'). ngspice's gmin stepping takes its iterations a step from itl2, grows its steps while a step takes under a quarter of them, and ends at the larger of gmin (1e-12 S) and the shunt before it drops to the shunt in one solve, which at 1e15 Ω is a drop of three decades. Transmission gates in the input chopper alone did not change the failure. Part 2 converged with shunts of 1e12, 1e13 and 1e14 Ω, and a gmin factor of 2 rescued the nominal part but not part 2. With the shunt at 1e12 Ω, equal to gmin, five seeded parts at the slow corner converged, but the sign-off run in CI then stopped on tt part 3 and slow part 9 at the same first point, and fast part 6 started on a false point that the runner's smoothness check refused (−3.8 % at 5 °C). A gmin factor of 2 on top still failed tt part 3 and slow part 9, and starting the sweep at balance passed those three. So the trouble is the first point's place, at −100 mV, where a cascode is near triode. The groups of the sweep now start at balance with the chopper low and move the output 50 mV at a time (0, +50, +100 mV, the chopper swapped at −100 mV, up to +100 mV, swapped back at −100 mV, then −50 mV). All 30 seeded parts of that CI run then converged and passed the runner's checks when their decks were rerun with the new order, with the first point the only one from scratch at tt and fast, and one or two more at the slow corner. The shunt stays at 1e12 Ω, which loads the cascodes as in the ota bench and reads the gain 0.34 dB low at tt (81.01 against 81.35 dB), so it only adds leakage to the model.
 
 Failures at the crossings
 -------------------------

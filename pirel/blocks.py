@@ -55,8 +55,10 @@ OTA_STEP_TOLERANCE = 0.05
 OTA_ROUGHNESS = 0.01
 
 # OTA configurations, each a pair of injection steps, in the deck's order: the CMFB phase and the input
-# common mode inner, then the differential output level, then the chopper
-OTA_LEVELS = np.array([-0.1, -0.05, 0.0, 0.05, 0.1])
+# common mode inner, then groups of output level and chopper state that start at balance with the chopper
+# low and step the output by 50 mV
+OTA_LEVEL_STEP = 0.05
+OTA_LEVELS = OTA_LEVEL_STEP * np.arange(-2, 3)
 OTA_INNER = 4
 OTA_CONFIGURATIONS = 2 * len(OTA_LEVELS) * OTA_INNER
 OTA_COLUMNS = 8
@@ -278,9 +280,9 @@ def check_monotonic(levels):
 
 def ota_layout():
     """Chopper state and differential output level (V) of each OTA configuration."""
-    index = np.arange(OTA_CONFIGURATIONS)
-    chop = index // (len(OTA_LEVELS) * OTA_INNER)
-    level = OTA_LEVELS[(index // OTA_INNER) % len(OTA_LEVELS)]
+    group = np.arange(OTA_CONFIGURATIONS) // OTA_INNER + 2
+    chop = (group // len(OTA_LEVELS)) % 2
+    level = OTA_LEVELS[group % len(OTA_LEVELS)]
     return chop, level
 
 

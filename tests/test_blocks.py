@@ -266,21 +266,27 @@ def test_dac_refuses_missing_code(tmp_path):
 
 def test_ota_layout():
     chop, level = ota_layout()
-    assert chop.tolist() == [0] * 20 + [1] * 20
-    assert level[:8] * 1e3 == pytest.approx([-100, -100, -100, -100, -50, -50, -50, -50])
-    assert level[16:24] * 1e3 == pytest.approx([100] * 4 + [-100] * 4)
+    assert chop.tolist() == [0] * 12 + [1] * 20 + [0] * 8
+    assert level[::4] * 1e3 == pytest.approx([0, 50, 100, -100, -50, 0, 50, 100, -100, -50])
     assert np.count_nonzero(level == 0) == 8
+
+    # the output never moves by more than 50 mV between groups, but where the chopper swaps the outputs
+    steps = np.abs(np.diff(level[::4]))
+    swaps = np.diff(chop[::4]) != 0
+    assert np.all(steps[~swaps] <= 0.05 + 1e-12)
+    assert np.all(level[::4][1:][swaps] == -level[::4][:-1][swaps])
 
 
 def test_ota_deck_decodes_the_layout():
     # the deck's B sources, evaluated for every index, give the chopper and level that the reader expects
     deck = (blocks.DECKS / "ota.sp").read_text().splitlines()
-    sources = {line.split()[0]: line.split("V=", 1)[1] for line in deck if line.startswith(("BB", "BOUT"))}
+    sources = {line.split()[0]: line.split("V=", 1)[1] for line in deck if line.startswith(("BB", "BOUT", "BGRP"))}
     chop, level = ota_layout()
     for index in range(2 * OTA_CONFIGURATIONS):
 
         def decoded(name):
             expression = sources[name].replace("v(cfg)", str(float(index)))
+            expression = expression.replace("v(group)", f"({sources['BGRP'].replace('v(cfg)', str(float(index)))})")
             return eval(expression, {"floor": math.floor})
 
         config, sign = divmod(index, 2)

@@ -8,16 +8,18 @@ XLFE ib_fe ib_fe vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 
 * configuration index, decoded into the injection's sign (bit 0), the CMFB phase (bit 1), the input common
-* mode (bit 2), the differential output from -100 to +100 mV in 50 mV steps, and the chopper (outermost)
-* The chopper swaps the OTA's outputs, so toggling it at an output of 100 mV moved the inner outputs by
-* 200 mV in one step and the sweep failed to converge at the slow corner. The chopper therefore changes
-* once, from +100 mV to -100 mV, where the inner outputs hold still.
+* mode (bit 2), and a group of eight that sets the differential output and the chopper
+* The groups run at 0, +50 and +100 mV with the chopper low, -100 to +100 mV with it high, and -100 and
+* -50 mV with it low again. The sweep's first point is then at balance, where its operating point from
+* scratch is easiest, and the output moves 50 mV at a time. The chopper swaps the OTA's outputs, so it
+* changes only between +100 mV and -100 mV, where the inner outputs hold still.
 VCFG cfg 0 0
 BB0 b0 0 V=floor(v(cfg)+0.25) - 2*floor((v(cfg)+0.25)/2)
 BB2 b2 0 V=floor((v(cfg)+0.25)/2) - 2*floor((v(cfg)+0.25)/4)
 BB3 b3 0 V=floor((v(cfg)+0.25)/4) - 2*floor((v(cfg)+0.25)/8)
-BOUT out 0 V=0.05*(floor((v(cfg)+0.25)/8) - 5*floor((v(cfg)+0.25)/40)) - 0.1
-BB1 b1 0 V=floor((v(cfg)+0.25)/40)
+BGRP group 0 V=floor((v(cfg)+0.25)/8) + 2
+BOUT out 0 V=0.05*(v(group) - 5*floor(v(group)/5) - 2)
+BB1 b1 0 V=floor(v(group)/5) - 2*floor(v(group)/10)
 
 * phases, and the chopper with its complement, through 1 kOhm
 BP1 p1s 0 V=v(vdd)*(1-v(b2))

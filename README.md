@@ -66,7 +66,7 @@ The supply current is the mean current from VDD over a conversion. The bench's I
 
 ## Error model and calibration
 
-The error model (pirel/model.py) converts cycle by cycle, from figures that the model bench takes from block runs at the corner's process and supply (benches/model, Design notes, 'Block runs of the error model'): the capacitors through their own switches, the OTA's lowest DC gain as integrator leakage, ΔVBE in both chopper states, both follower transfers, REFG at all 256 codes, and the followers' noise from .noise. The production procedure (pirel/calibration.py) trims the DAC at pH 7 and 5 °C, takes the three insertions, fits temperature and solves A, pH0 and Vos, and the bench then reads pH 4 to 10 at 0 to 50 °C. doc/datasheet.rst gives the procedure and the curves.
+The error model (pirel/model.py) converts cycle by cycle, from figures that the model bench takes from block runs at the corner's process and supply (benches/model, Design notes, 'Block runs of the error model'): the capacitors through their own switches, the OTA's lowest DC gain over ±100 mV of differential output as integrator leakage, the OTA's offset in each chopper state, applied with its sign in each chop half through the active banks, ΔVBE in both chopper states, both follower transfers, REFG at all 256 codes, and the followers' noise from .noise. The production procedure (pirel/calibration.py) trims the DAC at pH 7 and 5 °C, takes the three insertions, fits temperature and solves A, pH0 and Vos, and the bench then reads pH 4 to 10 at 0 to 50 °C. doc/datasheet.rst gives the procedure and the curves.
 
 These figures come from `signoff sim signoff/pirel.toml model --corner C --samples 10` at tt, slow and fast on this commit's circuit (10 seeded parts a corner, model view):
 
@@ -140,7 +140,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scri
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 | `signoff sim signoff/pirel.toml flow` | runs the sequencer through the OpenROAD flow and prints its routing, slack and power figures (about 80 s) |
 | `make plots` | runs the model bench on the nominal part at tt, slow and fast and draws the datasheet's PNG curves into doc/ (about a minute, needs matplotlib) |
-| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (45 minutes on three shared cores in the recorded run, outside CI) |
+| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (38 minutes on three shared cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
