@@ -120,7 +120,7 @@ so ΔVBE itself cancels and only the temperature reading enters the pH. The proc
 Specification
 -------------
 
-Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml`), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from `signoff sim signoff/pirel.toml model --corner C --samples 10` at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
+Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml`), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from the model bench of the same sign-off run, 10 parts at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
 
 .. list-table::
    :header-rows: 1
@@ -133,31 +133,31 @@ Each figure names its view. Transistor figures come from the sign-off run of the
      - view
    * - temperature error after calibration, 0 to 50 °C
      - ±1.0 °C
-     - −0.14 to +0.10 °C
-     - −0.13 to +0.09 °C
-     - −0.13 to +0.11 °C
+     - −0.14 to +0.11 °C
+     - −0.11 to +0.12 °C
+     - −0.14 to +0.13 °C
      - model, 10 parts
    * - pH error after calibration, pH 4 to 10, 0 to 50 °C, 1024 cycles
      - ±0.1 pH
-     - −0.009 to +0.009
-     - −0.010 to +0.009
-     - −0.009 to +0.009
+     - −0.007 to +0.009
+     - −0.008 to +0.010
+     - −0.010 to +0.010
      - model, 10 parts
    * - pH noise of a 1024-cycle reading (estimate from .noise and kT/C)
      - 0.02 pH rms
-     - 0.00096
-     - 0.00095
-     - 0.00098
+     - 0.00084
+     - 0.00083
+     - 0.00084
      - model, 10 parts
    * - largest share of full scale in a pH conversion
      - 0.6
-     - 0.546
-     - 0.546
-     - 0.545
+     - 0.537
+     - 0.539
+     - 0.537
      - model, 10 parts
    * - residual offset at the converter input after trim
      - ±1 mV
-     - within −0.149 to +0.343 mV over the three corners
+     - within −0.171 to +0.335 mV over the three corners
      -
      -
      - schematic, 30 parts a corner
@@ -175,7 +175,7 @@ Each figure names its view. Transistor figures come from the sign-off run of the
      - schematic, 30 parts a corner
    * - chopped ΔVBE against (kT/q)·ln 24, 0 and 50 °C
      - ±1 %
-     - −0.440 to +0.442 % over the three corners
+     - −0.441 to +0.445 % over the three corners
      -
      -
      - extracted
@@ -199,27 +199,27 @@ Each figure names its view. Transistor figures come from the sign-off run of the
      - transistors
    * - supply current while converting
      - 5 µA at tt
-     - 1.37 µA
-     - 1.23 µA
-     - 1.63 µA
+     - 1.24 µA
+     - 1.10 µA
+     - 1.45 µA
      - transistors
    * - OTA phase margin, lowest over its switch configurations
      - 60°
-     - 88.5° worst over the three corners
+     - 79.3° worst over the three corners
      -
      -
      - schematic
 
-The temperature error is mostly the quantization of the 4096-cycle readings, which is 0.11 K a count (see the saw-tooth in the plot below), and the pH error mostly that of the 1024-cycle reading and of the insertions. The transistor counts are the counts themselves, not calibrated readings, and they are held to the ideal count of the sensor voltage against 4·(kT/q)·ln 24. Three mismatch seeds at tt read +0.33, +1.33 and +0.33 counts at pH 4, because the kit's 10 % area spread of npn13G2 moves ΔVBE of each part, which the calibration takes up as a gain error. The ΔVBE row is at the nominal part, since the same spread would move it by several percent and chopping does not remove it.
+The temperature error is mostly the quantization of the 4096-cycle readings, which is 0.11 K a count (see the saw-tooth in the plot below), and the pH error mostly that of the 1024-cycle reading and of the insertions. The transistor counts are the counts themselves, not calibrated readings, and they are held to the ideal count of the sensor voltage against 4·(kT/q)·ln 24. Three mismatch seeds at tt read −0.67, +1.33 and +0.33 counts at pH 4, because the kit's 10 % area spread of npn13G2 moves ΔVBE of each part, which the calibration takes up as a gain error. The ΔVBE row is at the nominal part, since the same spread would move it by several percent and chopping does not remove it.
 
-The model's 128-cycle pH 4 count at each corner is compared with the transistors' in the agreement bench, whose count_diff (model minus transistors) is held within ±1 count.
+The model's 128-cycle pH 4 count at each corner is compared with the transistors' in the agreement bench, whose count_diff (model minus transistors) is held within ±1 count. The full-scale row is the signal's share. The OTA's offset adds to it in each chop half, by up to 0.10 of full scale in the model's parts (a part with 6.3 mV of OTA offset).
 
 Supply current and energy
 -------------------------
 
-The supply current is the mean current from VDD while converting, at 1.2 V: 1.37 µA in pH mode and 1.36 µA in temperature mode at tt. The bench's IBIAS (100 nA) and the reference currents (at most 0.29 µA from VRH into the DAC, at the fast corner) come from their own sources and are not in it. The sequencer adds at most 0.29 µW (the flow's power report at its slow library corner, 1.08 V and 125 °C), most of it leakage.
+The supply current is the mean current from VDD while converting, at 1.2 V: 1.24 µA in pH mode and 1.23 µA in temperature mode at tt. The bench's IBIAS (100 nA) and the reference currents (at most 0.29 µA from VRH into the DAC, at the fast corner) come from their own sources and are not in it. The sequencer adds at most 0.29 µW (the flow's power report at its slow library corner, 1.08 V and 125 °C), most of it leakage.
 
-A reading takes a 1024-cycle pH conversion and a 4096-cycle temperature conversion, 5122 clock periods or 156 ms. From VDD at 1.2 V and tt this is 1.65 µW for 156 ms, or 258 nJ, plus at most 45 nJ for the sequencer.
+A reading takes a 1024-cycle pH conversion and a 4096-cycle temperature conversion, 5122 clock periods or 156 ms. From VDD at 1.2 V and tt this is 1.48 µW for 156 ms, or 232 nJ, plus at most 45 nJ for the sequencer.
 
 Curves
 ------

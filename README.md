@@ -16,7 +16,7 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
 
-A conversion now costs about 700,000 device evaluations a clock cycle (Newton iterations times the 269 MOS devices, over every cycle of the run), half of what it cost before, and 8 to 9 minutes of one core (CI_CONVERSION). Design notes, 'Device evaluations of a conversion', give each trial with its counts. The circuit has fewer devices (merged bias devices, single-NMOS switches where the nodes allow, switch logic of complex gates), each late phase closes 100 to 200 ns after its early phase so that no island's two sides close together, and the deck takes steps of up to 2 µs. The same conversions at a relative tolerance ten times tighter count the same.
+A conversion now costs about 700,000 device evaluations a clock cycle (Newton iterations times the 269 MOS devices, over every cycle of the run), against 1.67 million before, and 8 to 9 minutes of one core on an idle machine. Design notes, 'Device evaluations of a conversion', give each trial with its counts. The circuit has fewer devices (merged bias devices, single-NMOS switches where the nodes allow, switch logic of complex gates), each late phase closes 100 to 200 ns after its early phase so that no island's two sides close together, and the deck takes steps of up to 2 µs. The same conversions at a relative tolerance ten times tighter count the same. This changed the phases' timing, so the changed plan was reviewed again against the specification (Design review, R28 to R32). Its one open finding is that the power-down will have to stop the clock generator and the strobe, which waits for the power-down itself.
 
 The comparator evaluates for only 10 to 16 ns after CLK falls, on the held integrator output, and then rests with its tail off until late φ2 restores the precharge. BS is held by a set-reset latch whose set and reset devices drive both nodes past a weak keeper, so a long solver step cannot throw it (Design notes, 'Comparator re-decided in the gap'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the BS changes in any cycle after the first clock edge outside the window from the falling edge to 1 µs after it. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
@@ -26,59 +26,65 @@ Each block's shortest bench and a pH 7 conversion were also run at the crossings
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed. The convert deck crosses every clock edge in 1 ns segments and ramps the supply in 0.5 µs segments, and a pace source keeps the steps short while the OTA's loop starts. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
-Figures below come from `signoff run signoff/pirel.toml` on this commit's circuit (the run in .ci/run). Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
+Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/run` on a clean clone of 795d164, whose circuit and benches this commit keeps. Both configurations ended SIGNOFF PASS. Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
 
 | row | limit | worst figure | over | view |
 |---|---|---|---|---|
-| trim residual at the converter input | ±1 mV | 0.343 mV (−0.149 to 0.343) | 30 seeded parts at tt, slow and fast | schematic |
+| trim residual at the converter input | ±1 mV | 0.335 mV (−0.171 to 0.335) | 30 seeded parts at tt, slow and fast | schematic |
 | DAC DNL | ±0.8 LSB | 0.699 and −0.614 LSB | 30 mismatch samples at 3 corners | schematic |
 | DAC smallest step | ≥ 0 LSB | 0.386 LSB | same | schematic |
 | DAC LSB | 0.46 to 0.48 mV | 0.46835 to 0.46855 mV | same | schematic |
 | DAC reference current | ≤ 0.5 µA | 0.293 µA (fast) | same | schematic |
-| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.440 % to +0.442 % | 3 corners at 0 and 50 °C | extracted |
-| OTA phase margin | ≥ 60° | 88.5° (slow) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
-| CMFB phase margin | ≥ 45° | 88.85° (fast) | same | schematic |
-| OTA open-loop gain (project row) | ≥ 70 dB | 73.0 dB (fast, reset φ2) | same | schematic |
-| output common mode 8 cycles after a VDD ramp | ±50 mV | 16.8 mV (fast) | 3 corners | schematic |
+| chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.441 % to +0.445 % | 3 corners at 0 and 50 °C | extracted |
+| OTA phase margin | ≥ 60° | 79.3° (slow, φ1 at 0.65 V of input common mode) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
+| CMFB phase margin | ≥ 45° | 88.8° (fast) | same | schematic |
+| OTA open-loop gain (project row) | ≥ 70 dB | 73.2 dB (fast), 75.1 dB (slow), 81.5 dB (tt) | same, and pH φ2 at ±50 and ±100 mV of differential output | schematic |
+| output common mode 8 cycles after a VDD ramp | ±50 mV | 17.6 mV (fast) | 3 corners | schematic |
 | logic bench failures | 0 | 0 of 124590 checks | RTL | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 of 234 checks | RTL | RTL in Icarus |
 | 128-cycle pH conversions, count minus ideal | ±3 counts | +0.33, 0.00 and −0.33 (counts 32, 64 and 96 for pH 4, 7 and 10) | tt | schematic, PTAT core extracted |
 | 128-cycle temperature conversion after pH idle | ±3 counts | −0.79 (slow, count 79), +0.32 (tt, 88), +0.60 (fast, 95) | 3 corners | schematic, PTAT core extracted |
-| pH 4 on mismatch seeds | ±3 counts | +1.33 (seed 2, count 33), +0.33 and +0.33 | 3 seeds at tt | schematic, PTAT core extracted |
+| pH 4 on mismatch seeds | ±3 counts | +1.33 (seed 2, count 33), −0.67 (31) and +0.33 (32) | 3 seeds at tt | schematic, PTAT core extracted |
 | pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic, PTAT core extracted |
-| supply current while converting | ≤ 5 µA | 1.373 µA | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
-| non-overlap gap, late phase to the other early phase (project row) | ≥ 100 ns | 155.5 ns (fast) | 3 corners | schematic |
+| supply current while converting | ≤ 5 µA | 1.237 µA | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
+| non-overlap gap, late phase to the other early phase (project row) | ≥ 100 ns | 133.8 ns (fast) | 3 corners | schematic |
 | comparator tail on while precharged (project row) | 0 ns | 0 ns | 3 corners | schematic |
-| decision to the end of the strobe (project row) | ≥ 0 ns | 323.5 ns (fast) | inputs of ±100 µV to ±10 mV, 3 corners | schematic |
+| decision to the end of the strobe (project row) | ≥ 0 ns | 8.0 ns (fast) | inputs of ±10 µV to ±10 mV, 3 corners | schematic |
 | comparator decisions against the input's sign (project row) | 0 | 0 | same | schematic |
-| counted cycles with BS moving near the sampling edge, temperature conversion (project row) | 0 | **1 at slow, not met**, 0 at tt and fast | 3 corners | schematic, PTAT core extracted |
+| BS changes outside the window from each falling clock edge to 1 µs after it, temperature conversion (project row) | 0 | 0 | 3 corners | schematic, PTAT core extracted |
 | the same in the pH conversions (project row) | 0 | 0 | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
+| device evaluations a clock cycle, temperature conversion (project row) | ≤ 800,000 | 743,305 (slow), 712,698 (tt), 689,513 (fast) | 3 corners | schematic, PTAT core extracted |
+| the same in the pH conversions (project row) | ≤ 800,000 | 736,232 (pH 7), 697,333 (pH 4), 699,577 (pH 10) | tt | schematic, PTAT core extracted |
+
+A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The temperature conversions of this run took 362,699 to 390,995 iterations, and each of the twelve conversions took 9.3 to 10.5 minutes of transient CPU time with eight running at once, 117 core-minutes in all (figure transient_seconds). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 31.7 minutes on 8 cores and 185 core-minutes of CPU (user and system, from `time bash .ci/run`), against the specification's aim of 30 minutes, so it stays open in signoff/pending. A machine of 2 cores would need at least 93 minutes.
 
 The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
 
 The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
-Seed 2 of the mismatch run reads 1.3 counts high because its mismatch draw gives a ΔVBE of 84.6 mV against 82.0 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The seeds draw other values than before the PTAT core was extracted, since the extracted devices are new instances. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
+Seed 2 of the mismatch run reads 1.3 counts high and seed 1 reads 0.7 low because their mismatch draws give a ΔVBE of 85.1 mV and 78.4 mV against 81.9 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The draws change whenever the netlist's devices change, since the kit draws per instance in netlist order. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
 
-The one decision_flips cycle at the slow corner is not a comparator decision. The set-reset latch flipped 0.52 µs after rising edge 64, where early φ1 rises and nothing physical reaches the comparator, in the way that Design notes, 'Comparator decision moved at the sampling edge', describe for a Newton step across that edge. The count (79) is not affected, because the sequencer had already sampled BS 5 ns after the edge and the next decision overwrites it. The row stays open in signoff/pending.
+Before the comparator's strobe was shortened, one temperature conversion at the slow corner had a BS change outside its window, a set-reset latch thrown by a Newton step 0.52 µs after a rising edge. No conversion of this run, nor those of the crossings, has one.
 
-The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.23 µA at the slow corner and 1.63 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
+The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.10 µA at the slow corner and 1.45 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
 
 ## Error model and calibration
 
 The error model (pirel/model.py) converts cycle by cycle, from figures that the model bench takes from block runs at the corner's process and supply (benches/model, Design notes, 'Block runs of the error model'): the capacitors through their own switches, the OTA's lowest DC gain over ±100 mV of differential output as integrator leakage, the OTA's offset in each chopper state, applied with its sign in each chop half through the active banks, ΔVBE in both chopper states, both follower transfers, REFG at all 256 codes, and the followers' noise from .noise. The production procedure (pirel/calibration.py) trims the DAC at pH 7 and 5 °C, takes the three insertions, fits temperature and solves A, pH0 and Vos, and the bench then reads pH 4 to 10 at 0 to 50 °C. doc/datasheet.rst gives the procedure and the curves.
 
-These figures come from `signoff sim signoff/pirel.toml model --corner C --samples 10` at tt, slow and fast on this commit's circuit (10 seeded parts a corner, model view):
+These figures come from the model bench of the same sign-off run (10 seeded parts at each of tt, slow and fast, model view):
 
 | row | limit | worst figure |
 |---|---|---|
-| temperature after calibration | ±1.0 °C | −0.140 °C (tt, seed 10), −0.130 (slow), −0.130 (fast) |
-| pH after the procedure, 1024 cycles | ±0.1 pH | −0.0103 (slow, seed 2), −0.0093 (tt), −0.0089 (fast) |
-| pH noise of a 1024-cycle reading, estimate from .noise and kT/C | 0.02 pH | 0.00098 (fast) |
-| largest share of full scale | 0.6 | 0.546 |
-| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt, slow and fast (the sign-off run in CI on b46df51, 32 and 32 at each) |
+| temperature after calibration | ±1.0 °C | −0.140 °C (tt, seed 3), −0.137 (fast), +0.120 (slow) |
+| pH after the procedure, 1024 cycles | ±0.1 pH | −0.0104 (fast, seed 3), +0.0100 (slow), +0.0085 (tt) |
+| pH noise of a 1024-cycle reading, estimate from .noise and kT/C | 0.02 pH | 0.00084 |
+| largest share of full scale (the signal's) | 0.6 | 0.539 (slow, seed 5) |
+| OTA offset's share of full scale in a chop half (printed, not a row) | none | 0.103 (slow, seed 7, whose OTA offset is 6.3 mV) |
+| lowest OTA gain over ±100 mV of output, model deck | none | 73.0 dB (slow and fast) |
+| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt, slow and fast (32 and 32 at each) |
 
-The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15.4 to 24.8 s of one core for its block runs and 5.5 s at most for the procedure and the sweep. The planted fault cbg_two_units (C_bg of 2 units a side) reads C_bg/C_in as 2.0 and moves the full-scale figure to 0.99, which fails the row (a run of the patched copy at tt, 2 seeds).
+The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15 to 29 s of one core for its block runs and 6.3 s at most for the procedure and the sweep. The OTA's offset adds to the signal in a chop half, so seed 7 uses up to about 0.5 + 0.1 of full scale there. The planted fault cbg_two_units (C_bg of 2 units a side) moves the full-scale figure to 0.99 to 1.08, which fails the row in the same run.
 
 `make plots` draws the datasheet's curves (doc/plots.py, which needs matplotlib, unlike CI).
 
@@ -149,7 +155,7 @@ The main job is a pH 7 conversion on transistors at the typical corner, which pr
 make convert
 ```
 
-It takes 21 to 25 minutes of one core, as the conversions in CI took. `bash .ci/run` passes the tests and runs the whole sign-off.
+It takes about 9 minutes of one core on an idle machine, and about 10 when eight run at once as in CI. `bash .ci/run` passes the tests and runs the whole sign-off.
 
 ## Layout of the tree
 
