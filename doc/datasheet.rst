@@ -120,7 +120,7 @@ so ΔVBE itself cancels and only the temperature reading enters the pH. The proc
 Specification
 -------------
 
-Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml`), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from the model bench of the same sign-off run, 10 parts at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
+Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml` in `bash .ci/run` on a clean clone of 795d164), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from the model bench of the same sign-off run, 10 parts at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ The model's 128-cycle pH 4 count at each corner is compared with the transistors
 Supply current and energy
 -------------------------
 
-The supply current is the mean current from VDD while converting, at 1.2 V: 1.24 µA in pH mode and 1.23 µA in temperature mode at tt. The bench's IBIAS (100 nA) and the reference currents (at most 0.29 µA from VRH into the DAC, at the fast corner) come from their own sources and are not in it. The sequencer adds at most 0.29 µW (the flow's power report at its slow library corner, 1.08 V and 125 °C), most of it leakage.
+The supply current is the mean current from VDD while converting, at 1.2 V: 1.24 µA in pH mode and 1.23 µA in temperature mode at tt (convert bench, figure idd_ua, in the sign-off run named above). The bench's IBIAS (100 nA) and the reference currents (at most 0.29 µA from VRH into the DAC, at the fast corner) come from their own sources and are not in it. The sequencer adds at most 0.29 µW (the flow's power report at its slow library corner, 1.08 V and 125 °C), most of it leakage.
 
 A reading takes a 1024-cycle pH conversion and a 4096-cycle temperature conversion, 5122 clock periods or 156 ms. From VDD at 1.2 V and tt this is 1.48 µW for 156 ms, or 232 nJ, plus at most 45 nJ for the sequencer.
 

@@ -240,21 +240,19 @@ class Converter:
         v_n = self.fe_n(self.refg(code, temp_c), temp_c)
         return (v_p - v_n).reshape(shape)
 
-    def dvbe(self, temp_c):
-        """Chopped ΔVBE with CHOP low and with CHOP high."""
+    def _chopped(self, low, high, temp_c):
+        """A figure's CHOP-low and CHOP-high tables, each on the temperature axis at temp_c."""
         temp_c = np.asarray(temp_c, dtype=float)
         flat = temp_c.ravel()
-        low = self.axis.line(self.figures.dvbe_chop_low, flat)
-        high = self.axis.line(self.figures.dvbe_chop_high, flat)
-        return low.reshape(temp_c.shape), high.reshape(temp_c.shape)
+        return self.axis.line(low, flat).reshape(temp_c.shape), self.axis.line(high, flat).reshape(temp_c.shape)
+
+    def dvbe(self, temp_c):
+        """Chopped ΔVBE with CHOP low and with CHOP high."""
+        return self._chopped(self.figures.dvbe_chop_low, self.figures.dvbe_chop_high, temp_c)
 
     def ota_offset(self, temp_c):
         """The OTA's input-referred offset Vos with CHOP low and with CHOP high."""
-        temp_c = np.asarray(temp_c, dtype=float)
-        flat = temp_c.ravel()
-        low = self.axis.line(self.figures.ota_offset_chop_low, flat)
-        high = self.axis.line(self.figures.ota_offset_chop_high, flat)
-        return low.reshape(temp_c.shape), high.reshape(temp_c.shape)
+        return self._chopped(self.figures.ota_offset_chop_low, self.figures.ota_offset_chop_high, temp_c)
 
     def leakage(self, temp_c, active):
         """Hold and transfer factors of one cycle for the OTA's finite DC gain A0.

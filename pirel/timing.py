@@ -31,10 +31,6 @@ def crossings(time, signal, threshold, direction=0):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def rising_edges(time, signal, threshold):
-    return crossings(time, signal, threshold, 1)
-
-
 def falling_edges(time, signal, threshold):
     return crossings(time, signal, threshold, -1)
 

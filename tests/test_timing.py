@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from pirel.logs import SimulationError
-from pirel.timing import crossings, decision_flips, falling_edges, rising_edges
+from pirel.timing import crossings, decision_flips, falling_edges
 
 PERIOD = 1 / 32768
 SUPPLY = 1.2
@@ -39,7 +39,7 @@ def openings():
 
 def test_edges_of_a_square_wave(grid):
     wave = square(grid, 2e-9)
-    assert np.allclose(rising_edges(grid, wave, THRESHOLD), np.arange(0, 6) * PERIOD + 2e-9, atol=5e-9)
+    assert np.allclose(crossings(grid, wave, THRESHOLD, 1), np.arange(0, 6) * PERIOD + 2e-9, atol=5e-9)
     assert np.allclose(falling_edges(grid, wave, THRESHOLD), np.arange(0, 6) * PERIOD + PERIOD / 2 + 2e-9, atol=5e-9)
 
 

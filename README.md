@@ -56,7 +56,7 @@ Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/ru
 | device evaluations a clock cycle, temperature conversion (project row) | ≤ 800,000 | 743,305 (slow), 712,698 (tt), 689,513 (fast) | 3 corners | schematic, PTAT core extracted |
 | the same in the pH conversions (project row) | ≤ 800,000 | 736,232 (pH 7), 697,333 (pH 4), 699,577 (pH 10) | tt | schematic, PTAT core extracted |
 
-A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The temperature conversions of this run took 362,699 to 390,995 iterations, and each of the twelve conversions took 9.3 to 10.5 minutes of transient CPU time with eight running at once, 117 core-minutes in all (figure transient_seconds). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 31.7 minutes on 8 cores and 185 core-minutes of CPU (user and system, from `time bash .ci/run`), against the specification's aim of 30 minutes, so it stays open in signoff/pending. A machine of 2 cores would need at least 93 minutes.
+A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The twelve conversions of this run took 2,550 to 2,780 Newton iterations a clock cycle (340,415 to 390,995 in all, against 4,690 a cycle before), and each of the twelve conversions took 9.3 to 10.5 minutes of transient CPU time with eight running at once, 117 core-minutes in all (figure transient_seconds). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 31.7 minutes on 8 cores and 185 core-minutes of CPU (user and system, from `time bash .ci/run`), against the specification's aim of 30 minutes, so it stays open in signoff/pending. A machine of 2 cores would need at least 93 minutes.
 
 The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
 
