@@ -120,7 +120,7 @@ so ΔVBE itself cancels and only the temperature reading enters the pH. The proc
 Specification
 -------------
 
-Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml` in `bash .ci/run` on a clean clone of 795d164), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from the model bench of the same sign-off run, 10 parts at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
+Each figure names its view. Transistor figures come from the sign-off run of the whole circuit in CI (`signoff run signoff/pirel.toml` in `bash .ci/run` on a clean clone of 6d14fbe), on the schematic with estimated wire loads and the PTAT core as extracted from its layout. Model figures come from the model bench of the same sign-off run, 10 parts at each corner, where each seed draws the part's mismatch in every block run and the sensor's A, pH0 and Vos, and the procedure above is run on the part before the sweep over pH 4 to 10 and 0 to 50 °C. The model's parameters come from block runs at the corner's process and supply (benches/model/).
 
 .. list-table::
    :header-rows: 1

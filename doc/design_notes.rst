@@ -245,7 +245,7 @@ So the counts agree, and two of the four bitstreams do not. Each difference move
 
 The pH 7 conversion of the kept circuit also reaches its end at the first two crossings of benches/crossings.toml (``signoff sim benches/crossings.toml convert --samples 0 --at ph=7 --at mode=0``). Slow and cold counts 64 with decision_flips 0, 377,485 Newton iterations and 760,625 device evaluations a cycle in 545 s of transient time. Fast and hot at 1.14 V counts 64 with decision_flips 0, 339,735 iterations and 684,560 evaluations a cycle in 489 s.
 
-In the sign-off run of ``bash .ci/run`` on a clean clone, the twelve conversions took 555 to 630 s of transient CPU time each with eight running at once, 117 of the run's 185 core-minutes, and CI took 31.7 minutes on 8 cores. The iteration counts equal those of the runs above, conversion for conversion.
+In the sign-off runs of ``bash .ci/run`` on clean clones, the twelve conversions took 555 to 630 s of transient CPU time each with eight running at once, 117 of the run's 185 core-minutes, and CI took 31.7 minutes on 8 cores (795d164). A second run with the same figures (6d14fbe) took 484 to 564 s a conversion, 103 of 168 core-minutes, and 28.8 minutes. The iteration counts equal those of the runs above, conversion for conversion.
 
 Comparator re-decided in the gap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

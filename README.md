@@ -26,7 +26,7 @@ Each block's shortest bench and a pH 7 conversion were also run at the crossings
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed. The convert deck crosses every clock edge in 1 ns segments and ramps the supply in 0.5 µs segments, and a pace source keeps the steps short while the OTA's loop starts. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
-Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/run` on a clean clone of 795d164, whose circuit and benches this commit keeps. Both configurations ended SIGNOFF PASS. Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
+Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/run` on a clean clone of 6d14fbe with nothing beside it, whose circuit and benches this commit keeps. Both configurations ended SIGNOFF PASS, and an earlier run on 795d164, whose only later change is a refactor of the model's table lookup, gave the same figures. Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
 
 | row | limit | worst figure | over | view |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/ru
 | device evaluations a clock cycle, temperature conversion (project row) | ≤ 800,000 | 743,305 (slow), 712,698 (tt), 689,513 (fast) | 3 corners | schematic, PTAT core extracted |
 | the same in the pH conversions (project row) | ≤ 800,000 | 736,232 (pH 7), 697,333 (pH 4), 699,577 (pH 10) | tt | schematic, PTAT core extracted |
 
-A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The twelve conversions of this run took 2,550 to 2,780 Newton iterations a clock cycle (340,415 to 390,995 in all, against 4,690 a cycle before), and each of the twelve conversions took 9.3 to 10.5 minutes of transient CPU time with eight running at once, 117 core-minutes in all (figure transient_seconds). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 31.7 minutes on 8 cores and 185 core-minutes of CPU (user and system, from `time bash .ci/run`), against the specification's aim of 30 minutes, so it stays open in signoff/pending. A machine of 2 cores would need at least 93 minutes.
+A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The twelve conversions of this run took 2,550 to 2,780 Newton iterations a clock cycle (340,415 to 390,995 in all, against 4,690 a cycle before), and each took 8.1 to 9.4 minutes of transient CPU time with eight running at once, 103 core-minutes in all (figure transient_seconds, and 9.3 to 10.5 minutes and 117 core-minutes in the run on 795d164). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 28.8 minutes on 8 cores and 168 core-minutes of CPU in this run (user and system, from `time bash .ci/run`), and 31.7 minutes and 185 core-minutes in the run on 795d164, against the specification's aim of 30 minutes. Since one of the two runs missed the aim on the same work, it stays open in signoff/pending. A machine of 2 cores would need at least 84 to 93 minutes.
 
 The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
 
