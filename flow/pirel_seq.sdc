@@ -26,6 +26,11 @@ set controls [get_ports {rst_n start mode len[*]}]
 set_input_delay -clock clk -max [expr {$clk_period * 0.2}] $controls
 set_input_delay -clock clk -min 10 $controls
 
+# Power-down from the same controller, which changes it on falling clock edges, so its 20 %
+# budget and 10 ns hold count from the falling edge.
+set_input_delay -clock clk -clock_fall -max [expr {$clk_period * 0.2}] [get_ports pd]
+set_input_delay -clock clk -clock_fall -min 10 [get_ports pd]
+
 # Switch controls into the analog switch logic. They must settle within 1 us of the edge
 # that opens phi1, which keeps the chopper swap and the integrator reset near its start.
 set switches [get_ports {int_rst ref_sel chop}]

@@ -1,14 +1,18 @@
 // Pirel conversion sequencer.
-// A conversion starts at a rising clk edge where start is high and busy is low
-// (start is taken as a level while idle, so holding it high converts back to back
-// with one done cycle between conversions). That edge opens cycle 0, the
-// integrator reset cycle, and latches mode and len; the N cycles that follow are
-// chopped at their midpoint, and bs is counted at the edges that open cycles
-// 2 to N+1. The result and done hold until the next conversion begins.
+// A conversion starts at a rising clk edge where start is high and busy is low, so holding start
+// high converts back to back with one done cycle in between. That edge opens cycle 0, the
+// integrator reset cycle, and latches mode and len. The N cycles that follow are chopped at their
+// midpoint, bs is counted at the edges that open cycles 2 to N+1, and the result and done then
+// hold until the next conversion or power-down. An edge that samples pd high aborts any
+// conversion and clears every output, and after pd falls, as after reset, start is ignored for
+// WAKE_CYCLES edges while the analog part settles.
 
-module pirel_seq (
+module pirel_seq #(
+    parameter int WAKE_CYCLES = 8
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        start,
     input  logic        mode,
     input  logic [1:0]  len,
@@ -21,10 +25,13 @@ module pirel_seq (
     output logic [12:0] count
 );
 
-    logic [1:0]  length;
-    logic [12:0] cycle;
-    logic [12:0] next_cycle;
-    logic [12:0] cycles;
+    localparam int WAKE_BITS = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES + 1) : 1;
+
+    logic [1:0]           length;
+    logic [12:0]          cycle;
+    logic [12:0]          next_cycle;
+    logic [12:0]          cycles;
+    logic [WAKE_BITS-1:0] wake;
 
     // Conversion length
     always_comb begin
@@ -47,6 +54,19 @@ module pirel_seq (
             done    <= 1'b0;
             busy    <= 1'b0;
             count   <= 13'd0;
+            wake    <= WAKE_BITS'(WAKE_CYCLES);
+        end else if (pd) begin
+            cycle   <= 13'd0;
+            int_rst <= 1'b0;
+            ref_sel <= 1'b0;
+            chop    <= 1'b0;
+            done    <= 1'b0;
+            busy    <= 1'b0;
+            count   <= 13'd0;
+            wake    <= WAKE_BITS'(WAKE_CYCLES);
+        end else if (wake != '0) begin
+            // Busy is low through the wait, since reset and pd both clear it
+            wake <= wake - 1'b1;
         end else if (!busy) begin
             if (start) begin
                 length  <= len;

@@ -2,13 +2,14 @@
 `timescale 1ns/1ps
 
 module pirel_seq_cosim (
-    input  [6:0]  din,
+    input  [7:0]  din,
     output [17:0] dout
 );
 
     pirel_seq sequencer (
-        .clk     (din[6]),
-        .rst_n   (din[5]),
+        .clk     (din[7]),
+        .rst_n   (din[6]),
+        .pd      (din[5]),
         .start   (din[4]),
         .mode    (din[3]),
         .len     (din[2:1]),

@@ -6,6 +6,7 @@ from pirel.logs import check_log, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_US = 1e6 / 32768
+WAKE_CYCLES = 8
 
 
 def test_sequencer_in_d_cosim():
@@ -20,16 +21,26 @@ def test_sequencer_in_d_cosim():
     check_log(log)
     figures = read_figures(log)
 
-    # 128 cycles with bs high one cycle in four
+    # bs is high at the rising edges 4k+1. The first conversion has counted 7 of them when
+    # the power-down aborts it, and the second, of 128 cycles, counts 32.
+    assert figures["seq.count_run"] == 7
+    assert figures["seq.count_pd"] == 0
     assert figures["seq.count"] == 32
     assert figures["seq.done"] == 1
     assert figures["seq.busy"] == 0
     assert figures["seq.ref_sel"] == 1
     assert figures["seq.chop"] == 1
 
-    # Edges at rising clk, the first after start opens cycle 0
-    cycle_zero = 1.5 * PERIOD_US
-    assert abs(figures["seq.t_int_rst_rise_us"] - cycle_zero) < 1
-    assert abs(figures["seq.t_int_rst_fall_us"] - (cycle_zero + PERIOD_US)) < 1
-    assert abs(figures["seq.t_chop_us"] - (cycle_zero + 65 * PERIOD_US)) < 1
-    assert abs(figures["seq.t_done_us"] - (cycle_zero + 129 * PERIOD_US)) < 1
+    # Rising clk edge k is at k + 0.5 periods. Start is high when reset is released before edge 1
+    # and when pd falls before edge 50, and it is taken at the first edge after each wake-up wait.
+    def edge(k):
+        return (k + 0.5) * PERIOD_US
+
+    assert abs(figures["seq.t_start_us"] - edge(1 + WAKE_CYCLES)) < 1
+    assert abs(figures["seq.t_abort_us"] - edge(40)) < 1
+    assert abs(figures["seq.t_ref_sel_clear_us"] - edge(40)) < 1
+    restart = 50 + WAKE_CYCLES
+    assert abs(figures["seq.t_restart_us"] - edge(restart)) < 1
+    assert abs(figures["seq.t_restart_end_us"] - edge(restart + 1)) < 1
+    assert abs(figures["seq.t_chop_us"] - edge(restart + 65)) < 1
+    assert abs(figures["seq.t_done_us"] - edge(restart + 129)) < 1

@@ -1,4 +1,4 @@
-Sequencer in d_cosim: temperature mode, 128 cycles, one bs in four
+Sequencer in d_cosim: temperature mode, 128 cycles, one bs in four, aborted once by power-down
 * Run from the project root after `make rtl`; no PDK models are needed.
 
 .param vdd=1.2
@@ -9,8 +9,11 @@ vclk clk_src 0 pulse(0 {vdd} {period/2} 50n 50n {period/2-50n} {period})
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 20u 0 20.1u {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 40u 0 40.1u {vdd} 80u {vdd} 80.1u 0)
+* start is high from the beginning and drops at 100 periods, pd is high from 40 to 50 periods
+vstart start_src 0 pwl(0 {vdd} {100*period} {vdd} {100*period+0.1u} 0)
 rstart start_src start 1k
+vpd pd_src 0 pwl(0 0 {40*period} 0 {40*period+0.1u} {vdd} {50*period} {vdd} {50*period+0.1u} 0)
+rpd pd_src pd 1k
 vmode mode 0 {vdd}
 vlen1 len1 0 0
 vlen0 len0 0 0
@@ -20,11 +23,11 @@ vbs bs_src 0 pulse(0 {vdd} {period} 50n 50n {period-50n} {4*period})
 rbs bs_src bs 1k
 
 * Sequencer
-abridge_in [clk rst_n start mode len1 len0 bs]
-+ [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d] bridge_in
+abridge_in [clk rst_n pd start mode len1 len0 bs]
++ [clk_d rst_n_d pd_d start_d mode_d len1_d len0_d bs_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-aseq [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d]
+aseq [clk_d rst_n_d pd_d start_d mode_d len1_d len0_d bs_d]
 + [int_rst_d ref_sel_d chop_d done_d busy_d
 +  c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/pirel_seq_cosim.vvp"]
@@ -36,21 +39,28 @@ abridge_out [int_rst_d ref_sel_d chop_d done_d busy_d
 
 .control
 set num_threads=1
-save clk int_rst ref_sel chop done busy c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 1u 4.2m
+save clk pd int_rst ref_sel chop done busy c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+tran 1u 5.8m
 
-* Figures at the end of the run
+* Count before the power-down, during it and at the end of the run
 let last = length(time) - 1
+let count_run = 0
+let count_pd = 0
 let count = 0
 let weight = 1
 foreach node c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12
-  let level = v($node)[last]
-  if level > 0.6
-    let count = count + weight
-  end
+  meas tran level_run find v($node) at=1160u
+  meas tran level_pd find v($node) at=1373u
+  let count_run = count_run + weight * (level_run gt 0.6)
+  let count_pd = count_pd + weight * (level_pd gt 0.6)
+  let count = count + weight * (v($node)[last] gt 0.6)
   let weight = 2 * weight
 end
+echo "seq.count_run = $&count_run"
+echo "seq.count_pd = $&count_pd"
 echo "seq.count = $&count"
+
+* Outputs at the end of the run
 let done_end = v(done)[last] / 1.2
 let busy_end = v(busy)[last] / 1.2
 let ref_sel_end = v(ref_sel)[last] / 1.2
@@ -61,16 +71,25 @@ echo "seq.ref_sel = $&ref_sel_end"
 echo "seq.chop = $&chop_end"
 
 * Event times
-meas tran t_int_rst_rise when v(int_rst)=0.6 rise=1
-meas tran t_int_rst_fall when v(int_rst)=0.6 fall=1
+meas tran t_start when v(int_rst)=0.6 rise=1
+meas tran t_abort when v(busy)=0.6 fall=1
+meas tran t_ref_sel_clear when v(ref_sel)=0.6 fall=1
+meas tran t_restart when v(int_rst)=0.6 rise=2
+meas tran t_restart_end when v(int_rst)=0.6 fall=2
 meas tran t_chop when v(chop)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
-let t_int_rst_rise_us = t_int_rst_rise * 1e6
-let t_int_rst_fall_us = t_int_rst_fall * 1e6
+let t_start_us = t_start * 1e6
+let t_abort_us = t_abort * 1e6
+let t_ref_sel_clear_us = t_ref_sel_clear * 1e6
+let t_restart_us = t_restart * 1e6
+let t_restart_end_us = t_restart_end * 1e6
 let t_chop_us = t_chop * 1e6
 let t_done_us = t_done * 1e6
-echo "seq.t_int_rst_rise_us = $&t_int_rst_rise_us"
-echo "seq.t_int_rst_fall_us = $&t_int_rst_fall_us"
+echo "seq.t_start_us = $&t_start_us"
+echo "seq.t_abort_us = $&t_abort_us"
+echo "seq.t_ref_sel_clear_us = $&t_ref_sel_clear_us"
+echo "seq.t_restart_us = $&t_restart_us"
+echo "seq.t_restart_end_us = $&t_restart_end_us"
 echo "seq.t_chop_us = $&t_chop_us"
 echo "seq.t_done_us = $&t_done_us"
 quit

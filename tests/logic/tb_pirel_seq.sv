@@ -1,12 +1,16 @@
-// Sequencer against a cycle model, random bs and random controls
+// Sequencer against a cycle model, random bs, random controls and power-downs
 `timescale 1ns/1ps
 
 module tb_pirel_seq;
 
     localparam real HALF_PERIOD = 500.0;
 
+    // The sequencer keeps its default wait, so the model checks that default too
+    localparam int WAKE_CYCLES = 8;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        pd = 1'b0;
     logic        start = 1'b0;
     logic        mode = 1'b0;
     logic [1:0]  len = 2'd0;
@@ -20,7 +24,7 @@ module tb_pirel_seq;
     integer seed = 20261222;
 
     pirel_seq dut (
-        .clk, .rst_n, .start, .mode, .len, .bs,
+        .clk, .rst_n, .pd, .start, .mode, .len, .bs,
         .int_rst, .ref_sel, .chop, .done, .busy, .count
     );
 
@@ -34,6 +38,7 @@ module tb_pirel_seq;
     integer model_ones;
     bit     model_done;
     bit     model_chop_idle;
+    integer model_awake;
 
     function integer length_of(input logic [1:0] code);
         case (code)
@@ -52,6 +57,17 @@ module tb_pirel_seq;
             model_ones      = 0;
             model_done      = 0;
             model_chop_idle = 0;
+            model_awake     = 0;
+        end else if (pd) begin
+            model_active    = 0;
+            model_cycle     = 0;
+            model_mode      = 0;
+            model_ones      = 0;
+            model_done      = 0;
+            model_chop_idle = 0;
+            model_awake     = 0;
+        end else if (model_awake < WAKE_CYCLES) begin
+            model_awake = model_awake + 1;
         end else if (model_active) begin
             model_cycle = model_cycle + 1;
             if (model_cycle >= 2)
@@ -77,7 +93,16 @@ module tb_pirel_seq;
         if (actual !== expected) begin
             failures = failures + 1;
             if (failures <= 20)
-                $display("mismatch at %0t ns: %s is %b, model %b", $time, name, actual, expected);
+                $display("mismatch at %0t ns: %s is %b, expected %b", $time, name, actual, expected);
+        end
+    endtask
+
+    task automatic expect_count(input string name, input integer expected);
+        checks = checks + 1;
+        if (count !== expected[12:0]) begin
+            failures = failures + 1;
+            if (failures <= 20)
+                $display("mismatch at %0t ns: %s is %0d, expected %0d", $time, name, count, expected);
         end
     endtask
 
@@ -89,12 +114,7 @@ module tb_pirel_seq;
         expect_bit("chop", chop, expected_chop);
         expect_bit("done", done, model_done);
         expect_bit("busy", busy, model_active);
-        checks = checks + 1;
-        if (count !== model_ones[12:0]) begin
-            failures = failures + 1;
-            if (failures <= 20)
-                $display("mismatch at %0t ns: count is %0d, model %0d", $time, count, model_ones);
-        end
+        expect_count("count", model_ones);
     endtask
 
     // Compare at every falling edge, then drive the next inputs
@@ -112,6 +132,13 @@ module tb_pirel_seq;
         len  <= $random(seed);
     endtask
 
+    task automatic wait_idle;
+        while (busy) begin
+            scramble_controls();
+            wait_cycles(1);
+        end
+    endtask
+
     task automatic convert(input bit conversion_mode, input logic [1:0] conversion_length,
                            input integer start_cycles);
         wait_cycles(1);
@@ -120,13 +147,41 @@ module tb_pirel_seq;
         start <= 1'b1;
         wait_cycles(start_cycles);
         start <= 1'b0;
+        expect_bit("busy after start", busy, 1'b1);
 
         // Controls change freely once latched
-        while (busy) begin
-            scramble_controls();
-            wait_cycles(1);
-        end
+        wait_idle();
         wait_cycles(1 + ($random(seed) & 7));
+    endtask
+
+    // Every output low, as after reset or power-down
+    task automatic expect_cleared(input string when);
+        expect_bit({"int_rst ", when}, int_rst, 1'b0);
+        expect_bit({"ref_sel ", when}, ref_sel, 1'b0);
+        expect_bit({"chop ", when}, chop, 1'b0);
+        expect_bit({"done ", when}, done, 1'b0);
+        expect_bit({"busy ", when}, busy, 1'b0);
+        expect_count({"count ", when}, 0);
+    endtask
+
+    // Called at the falling edge where pd falls or just after rst_n rises, with start held high
+    task automatic expect_wake_up(input string when);
+        repeat (WAKE_CYCLES) begin
+            wait_cycles(1);
+            expect_bit({"busy in the wait after ", when}, busy, 1'b0);
+            expect_bit({"int_rst in the wait after ", when}, int_rst, 1'b0);
+        end
+        wait_cycles(1);
+        expect_bit({"busy after the wait after ", when}, busy, 1'b1);
+        expect_bit({"int_rst after the wait after ", when}, int_rst, 1'b1);
+    endtask
+
+    task automatic expect_no_conversion(input string when, input integer cycles);
+        repeat (cycles) begin
+            wait_cycles(1);
+            expect_bit({"busy ", when}, busy, 1'b0);
+            expect_bit({"int_rst ", when}, int_rst, 1'b0);
+        end
     endtask
 
     initial begin
@@ -135,7 +190,9 @@ module tb_pirel_seq;
         #(3 * HALF_PERIOD + 123.0);
         compare();
         rst_n = 1'b1;
-        wait_cycles(5);
+
+        // The first start lands on the first edge after the wake-up wait
+        wait_cycles(WAKE_CYCLES);
 
         // Every length in both modes, start held one or several cycles
         for (int conversion_mode = 0; conversion_mode < 2; conversion_mode++)
@@ -156,6 +213,88 @@ module tb_pirel_seq;
         start <= 1'b0;
         wait_cycles(140);
 
+        // Power-down while idle with a result
+        expect_bit("done before an idle power-down", done, 1'b1);
+        checks = checks + 1;
+        if (count == 0 || ref_sel !== 1'b1) begin
+            failures = failures + 1;
+            $display("no result in mode 1 before the idle power-down at %0t ns", $time);
+        end
+        pd <= 1'b1;
+        wait_cycles(1);
+        expect_cleared("at an idle power-down");
+        pd <= 1'b0;
+        expect_no_conversion("after an idle power-down", WAKE_CYCLES + 4);
+
+        // Start held high through a power-down, then converting on the edge after the wait
+        mode  <= 1'b1;
+        len   <= 2'd0;
+        start <= 1'b1;
+        pd    <= 1'b1;
+        repeat (3) begin
+            wait_cycles(1);
+            expect_cleared("in a power-down with start high");
+        end
+        pd <= 1'b0;
+        expect_wake_up("a power-down");
+        start <= 1'b0;
+        wait_idle();
+        wait_cycles(3);
+
+        // Power-down on the edge that would start a conversion
+        expect_bit("done before power-down with start", done, 1'b1);
+        mode  <= 1'b1;
+        start <= 1'b1;
+        pd    <= 1'b1;
+        wait_cycles(1);
+        expect_cleared("at power-down with start");
+        start <= 1'b0;
+        wait_cycles(1);
+        expect_cleared("after power-down with start");
+        pd <= 1'b0;
+        expect_no_conversion("after power-down with start", WAKE_CYCLES + 4);
+
+        // Power-down mid-conversion, before and after the chopper swaps
+        for (int late = 0; late < 2; late++) begin
+            mode  <= 1'b1;
+            len   <= 2'd0;
+            start <= 1'b1;
+            wait_cycles(1);
+            start <= 1'b0;
+            wait_cycles(20 + late * 60 + ($random(seed) & 31));
+            expect_bit("busy before an abort", busy, 1'b1);
+            expect_bit("chop before an abort", chop, late);
+            checks = checks + 1;
+            if (count == 0) begin
+                failures = failures + 1;
+                $display("count still 0 before the abort at %0t ns", $time);
+            end
+            pd <= 1'b1;
+            wait_cycles(1);
+            expect_cleared("at an abort");
+            wait_cycles($random(seed) & 3);
+            pd <= 1'b0;
+            expect_no_conversion("after an abort", WAKE_CYCLES + 140);
+            expect_cleared("after an abort");
+        end
+        convert(1'b0, 2'd0, 1);
+
+        // Random power-downs of 1 to 16 cycles against random start levels
+        len <= 2'd0;
+        repeat (8000) begin
+            wait_cycles(1);
+            if (pd)
+                pd <= ($random(seed) & 7) != 0;
+            else
+                pd <= ($random(seed) & 127) == 0;
+            if (($random(seed) & 15) == 0)
+                start <= ~start;
+            mode <= $random(seed);
+        end
+        pd    <= 1'b0;
+        start <= 1'b0;
+        wait_cycles(WAKE_CYCLES + 140);
+
         // Reset mid-conversion, away from any clock edge
         repeat (3) begin
             mode  <= $random(seed);
@@ -171,9 +310,24 @@ module tb_pirel_seq;
             wait_cycles(2);
             #(HALF_PERIOD / 2);
             rst_n = 1'b1;
-            wait_cycles(3);
+            wait_cycles(WAKE_CYCLES - 1);
             convert(1'b0, 2'd0, 1);
         end
+
+        // Start held high through a reset
+        mode  <= 1'b0;
+        len   <= 2'd0;
+        start <= 1'b1;
+        wait_cycles(1);
+        #(HALF_PERIOD / 3);
+        rst_n = 1'b0;
+        wait_cycles(2);
+        #(HALF_PERIOD / 2);
+        rst_n = 1'b1;
+        expect_wake_up("reset");
+        start <= 1'b0;
+        wait_idle();
+        wait_cycles(3);
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

@@ -7,6 +7,7 @@ module tb_reset;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        pd = 1'bx;
     logic        start = 1'bx;
     logic        mode = 1'bx;
     logic [1:0]  len = 2'bxx;
@@ -20,7 +21,7 @@ module tb_reset;
     integer seed = 7;
 
     pirel_seq dut (
-        .clk, .rst_n, .start, .mode, .len, .bs,
+        .clk, .rst_n, .pd, .start, .mode, .len, .bs,
         .int_rst, .ref_sel, .chop, .done, .busy, .count
     );
 
@@ -36,6 +37,22 @@ module tb_reset;
         end
     endtask
 
+    // Reset, release between clock edges with pd at the given level, and run idle
+    task automatic release_and_idle(input logic level);
+        @(negedge clk);
+        rst_n = 1'b0;
+        pd = level;
+        start = 1'b0;
+        count_unknown();
+        #(HALF_PERIOD / 2);
+        rst_n = 1'b1;
+        repeat (4) begin
+            @(negedge clk);
+            {mode, len, bs} = $random(seed);
+            count_unknown();
+        end
+    endtask
+
     initial begin
         // Reset with unknown inputs
         #(5 * HALF_PERIOD + 100.0);
@@ -44,18 +61,23 @@ module tb_reset;
         // Reset with random inputs
         repeat (8) begin
             @(negedge clk);
-            {start, mode, len, bs} = $random(seed);
+            {pd, start, mode, len, bs} = $random(seed);
             count_unknown();
         end
 
-        // Idle after release
-        @(negedge clk);
-        start = 1'b0;
-        #(HALF_PERIOD / 2);
-        rst_n = 1'b1;
+        // Release with pd low, then power down
+        release_and_idle(1'b0);
+        pd = 1'b1;
         repeat (4) begin
             @(negedge clk);
-            {mode, len, bs} = $random(seed);
+            count_unknown();
+        end
+
+        // Release with pd high, then power up
+        release_and_idle(1'b1);
+        pd = 1'b0;
+        repeat (4) begin
+            @(negedge clk);
             count_unknown();
         end
 
