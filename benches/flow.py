@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer through the kit's stock OpenROAD flow, with its routing, slack and power figures."""
+"""Sequencer through the kit's stock OpenROAD flow, with its routing, slack, power and leakage figures."""
 
 import os
 import shutil
@@ -11,7 +11,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pirel.flow import FlowError, derates, route_violations, total_power, worst_slack  # noqa: E402
+from pirel.flow import (  # noqa: E402
+    FlowError,
+    derates,
+    leakage_power,
+    route_violations,
+    total_power,
+    worst_slack,
+)
 
 CONFIG = ROOT / "flow" / "config.mk"
 CORES = 2
@@ -84,16 +91,20 @@ def main():
 
     # Power at the activity of flow/activity.tcl: the comparator bit changes in half the cycles,
     # the controls hold still, the clock toggles twice a period, and registers and gates take
-    # their activity from propagation. We quote the higher of the two corners.
+    # their activity from propagation. We quote the higher of the two corners, for the total
+    # and for its leakage part.
     powers = total_power(finish, "finish")
-    if set(powers) != CORNERS:
-        raise FlowError(f"the power report covers corners {sorted(powers)}, not {sorted(CORNERS)}")
+    leakages = leakage_power(finish, "finish")
+    for name, values in (("power", powers), ("leakage", leakages)):
+        if set(values) != CORNERS:
+            raise FlowError(f"the {name} report covers corners {sorted(values)}, not {sorted(CORNERS)}")
 
     # Figures to the reports' own precision
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup}")
     print(f"hold_slack_ns = {hold}")
     print(f"power_uw = {max(powers.values()) * 1e6:.3g}")
+    print(f"leakage_nw = {max(leakages.values()) * 1e9:.3g}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ class FlowError(RuntimeError):
 RULE = re.compile(r"^=+\s*$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 CORNER = re.compile(r"^Corner: (\S+)\s*$")
+POWER_COLUMNS = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", re.MULTILINE)
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+[\d.]+%\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_ENTRY = re.compile(r"^violation type: \S")
@@ -51,10 +52,14 @@ def worst_slack(text, stage, delay):
     return min(slacks)
 
 
-def total_power(text, stage):
-    """Total power of each corner in the stage's report_power section, in watts."""
+def _power_totals(text, stage):
+    """The Total row of each corner in the stage's report_power section, as its four fields."""
     body = _section(text, stage, "report_power")
-    powers = {}
+    if not POWER_COLUMNS.search(body):
+        raise FlowError(f"the power section of '{stage}' lacks the internal, switching, leakage and total columns")
+    if "(Watts)" not in body:
+        raise FlowError(f"the power section of '{stage}' is not in watts")
+    rows = {}
     corner = None
     for line in body.splitlines():
         match = CORNER.match(line)
@@ -63,17 +68,32 @@ def total_power(text, stage):
             continue
         match = POWER_TOTAL.match(line)
         if match:
-            if corner is None or corner in powers:
+            if corner is None or corner in rows:
                 raise FlowError(f"a power total in '{stage}' belongs to no corner")
-            try:
-                powers[corner] = float(match.group(4))
-            except ValueError:
-                raise FlowError(f"the power total of corner {corner} is no number: {line.strip()!r}")
-    if not powers:
+            rows[corner] = match.groups()
+    if not rows:
         raise FlowError(f"the power section of '{stage}' has no total")
-    if "(Watts)" not in body:
-        raise FlowError(f"the power section of '{stage}' is not in watts")
+    return rows
+
+
+def _power_column(text, stage, column, name):
+    powers = {}
+    for corner, fields in _power_totals(text, stage).items():
+        try:
+            powers[corner] = float(fields[column])
+        except ValueError:
+            raise FlowError(f"the {name} of corner {corner} is no number: {fields[column]!r}")
     return powers
+
+
+def total_power(text, stage):
+    """Total power of each corner in the stage's report_power section, in watts."""
+    return _power_column(text, stage, 3, "power total")
+
+
+def leakage_power(text, stage):
+    """Leakage power of each corner, from the Total row of the stage's report_power section, in watts."""
+    return _power_column(text, stage, 2, "leakage total")
 
 
 def route_violations(report, log):
