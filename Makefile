@@ -50,3 +50,10 @@ convert: rtl layout
 # block benches at the crossings of the supply and temperature ranges, and two conversions, into doc/crossings.rst
 crossings: rtl layout
 	python3 benches/crossings.py
+
+.PHONY: fullscale
+
+# the model bench on 100 seeded parts at the slow corner, where full scale has the least margin
+fullscale: rtl layout
+	signoff sim signoff/pirel.toml model --corner slow --samples 100 -j 4 --out build/fullscale
+	python3 benches/fullscale.py build/fullscale

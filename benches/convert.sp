@@ -1,7 +1,9 @@
 Pirel whole-circuit conversion, sequencer in d_cosim
 .param ph=7 mode=0
 .param tclk={1/32768}
-.param tconv={(3+8*mode)*tclk}
+.param wake=8
+.param tconv={(2+wake)*tclk}
+.param twake={tconv-(wake+0.5)*tclk}
 .param tseq=5n
 
 .include $ROOT/ip/pirel_analog.spice
@@ -10,6 +12,7 @@ Pirel whole-circuit conversion, sequencer in d_cosim
 * supply and bench references
 BTEMP TEMP_C 0 V=temper
 BMODE MODE_PAR 0 V={mode}
+BWAKE WAKE_PAR 0 V={wake}
 BPH PH_PAR 0 V={ph}
 * The supply ramps up over 10 us in 0.5 us segments, so that the solver takes short steps while the logic
 * passes through its low-supply states. The bench's other sources follow it.
@@ -17,7 +20,7 @@ VDD VDD 0 PWL(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u
 + 3.5u {0.35*vdd} 4u {0.4*vdd} 4.5u {0.45*vdd} 5u {0.5*vdd} 5.5u {0.55*vdd} 6u {0.6*vdd} 6.5u {0.65*vdd}
 + 7u {0.7*vdd} 7.5u {0.75*vdd} 8u {0.8*vdd} 8.5u {0.85*vdd} 9u {0.9*vdd} 9.5u {0.95*vdd} 10u {vdd})
 BBENCH VB 0 V=v(VDD)
-BIBIAS VB IBIAS I=100n*v(VDD)/{vdd}
+BIBIAS VB IBIAS I=100n*v(VDD)/{vdd}*(1-v(PD_EN))
 RIBIAS VB IBIAS 100meg
 CIBIAS IBIAS 0 2p
 BVRL VRL_SRC 0 V=0.14*v(VDD)/{vdd}
@@ -53,6 +56,14 @@ RT2 T0_SRC TRIM2 1k
 RT1 T0_SRC TRIM1 1k
 RT0 T0_SRC TRIM0 1k
 
+* power-down from the supply ramp until exactly wake cycles before START
+* The host turns IBIAS off with PD and keeps CLK, VRL and VRH running. PD falls on a falling clock edge in
+* 1 ns segments, like the clock, because its edge moves the phases.
+VPDEN PD_EN 0 PWL(0 1 {twake} 1 {twake+1n} 0.9 {twake+2n} 0.8 {twake+3n} 0.7 {twake+4n} 0.6 {twake+5n} 0.5
++ {twake+6n} 0.4 {twake+7n} 0.3 {twake+8n} 0.2 {twake+9n} 0.1 {twake+10n} 0)
+BPD PD_SRC 0 V=v(VDD)*v(PD_EN)
+RPD PD_SRC PD 1k
+
 * sequencer inputs change on falling clock edges
 * Reset is released after one and a half cycles, and START is high for one cycle around the edge that
 * opens cycle 0.
@@ -63,9 +74,9 @@ VLEN1 LEN1 0 0
 VLEN0 LEN0 0 0
 
 * sequencer
-ABRIDGE_IN [RST_N START MODE LEN1 LEN0 BS] [rst_n_d start_d mode_d len1_d len0_d bs_d] bridge_in
+ABRIDGE_IN [RST_N PD START MODE LEN1 LEN0 BS] [rst_n_d pd_d start_d mode_d len1_d len0_d bs_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-ASEQ [clk_d rst_n_d start_d mode_d len1_d len0_d bs_d]
+ASEQ [clk_d rst_n_d pd_d start_d mode_d len1_d len0_d bs_d]
 + [int_rst_d ref_sel_d chop_d done_d busy_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pirel_seq_cosim.vvp"]
 ABRIDGE_OUT [int_rst_d ref_sel_d chop_d done_d busy_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
@@ -78,25 +89,28 @@ RREFSEL REF_SEL_SEQ REF_SEL 1k
 RCHOP CHOP_SEQ CHOP 1k
 
 XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ INT_RST REF_SEL CHOP BS pirel_analog
++ INT_RST REF_SEL CHOP BS PD pirel_analog
 
 * A relative tolerance of 1e-3 halves the run time against the project's 1e-4, and the charge tolerance is
 * scaled to the circuit's femtocoulomb charges. The 1 TOhm shunt gives the nearly floating PSP noise and rhigh
 * thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm.
 * PSP and r3_cmc have no voltage limiting in ngspice, and a Newton solve that fails after a long step is
 * retried from its own last iterate, where these models can return NaN. The pace source therefore puts a
-* breakpoint every 0.2 us until the second clock edge, so that the OTA's loop starts under short steps. After
-* that every phase edge follows a clock edge within a microsecond, so the steps are short there anyway.
+* breakpoint every 0.2 us over the supply ramp and from PD's fall to the next rising edge but one, so that the
+* OTA's loop starts under short steps. After that every phase edge follows a clock edge within a
+* microsecond, so the steps are short there anyway.
 .options reltol=1e-3 chgtol=3e-16 rshunt=1e12
-VPACE PACE 0 PULSE(0 1m 0 0.2u 0.2u 0.2u 0.6u {ceil(2*tclk/0.6u)})
+VPACE PACE 0 PULSE(0 1m 0 0.2u 0.2u 0.2u 0.6u {ceil(12u/0.6u)})
+VPACEW PACEW 0 PULSE(0 1m {twake} 0.2u 0.2u 0.2u 0.6u {ceil(1.5*tclk/0.6u)})
 RPACE PACE 0 1meg
-.param tstop={(3+8*mode)*tclk + 130.5*tclk}
+RPACEW PACEW 0 1meg
+.param tstop={tconv + 130.5*tclk}
 .tran 0.1u {tstop} 0 2u
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 when A devices are present. This restores ngspice's own default of 7.
 set xtrtol=7
-save v(TEMP_C) v(MODE_PAR) v(PH_PAR) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
+save v(TEMP_C) v(MODE_PAR) v(WAKE_PAR) v(PH_PAR) v(IBIAS) v(VDD) v(CLK) v(BS) v(DONE) v(XDUT.FE_P) v(XDUT.FE_N) v(XDUT.VBE1) v(XDUT.VBE24) i(VDD)
 + v(C12) v(C11) v(C10) v(C9) v(C8) v(C7) v(C6) v(C5) v(C4) v(C3) v(C2) v(C1) v(C0)
 run
 rusage traniter
@@ -109,7 +123,8 @@ let tclk = 1/32768
 let vsup = vecmax(v(VDD))
 let mode = v(MODE_PAR)[0]
 let ph = v(PH_PAR)[0]
-let tc = (3 + 8*mode)*tclk
+let wake = v(WAKE_PAR)[0]
+let tc = (2 + wake)*tclk
 let te = tc + 129.5*tclk
 let tdone = -1
 let half = vsup/2
@@ -120,6 +135,7 @@ let vin_t = v(XDUT.FE_P)-v(XDUT.FE_N)
 let dvbe_t = v(XDUT.VBE1)-v(XDUT.VBE24)
 meas tran vinavg avg vin_t from=$&tc to=$&tm
 meas tran dvbeavg avg dvbe_t from=$&tc to=$&tm
+meas tran ibiasavg avg v(IBIAS) from=$&tc to=$&tm
 meas tran b12 find v(C12) at=$&te
 meas tran b11 find v(C11) at=$&te
 meas tran b10 find v(C10) at=$&te
@@ -157,6 +173,7 @@ if tdone > 0
   echo "idd_ua = $&idd"
   echo "vin_mv = $&vin"
   echo "dvbe_mv = $&dvbe"
+  echo "ibias_v = $&ibiasavg"
   echo "count = $&count"
   echo "mu = $&mu"
 else

@@ -24,7 +24,7 @@ RT2 t2s t2 1k
 RT1 t1s t1 1k
 RT0 t0s t0 1k
 
-XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg trim_dac
+XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg 0 trim_dac
 
 * reference gate of the front end, 80 nA into its source follower
 IFE vdd fen 80n

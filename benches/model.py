@@ -56,6 +56,8 @@ def main():
     print(f"trim_code = {record.code}")
     print(f"temp_err_c = {result.temp_err_c:.4f}")
     print(f"ph_err = {result.ph_err:.4f}")
+    for cycles, error in result.ph_err_by_temperature_cycles.items():
+        print(f"ph_err_t{cycles} = {error:.4f}")
     print(f"ph_noise_rms = {result.ph_noise_rms:.5f}")
     print(f"fs_max = {result.fs_max:.4f}")
     print(f"offset_share = {result.offset_share_max:.4f}")

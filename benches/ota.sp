@@ -28,7 +28,7 @@ RYB YBS YB 1k
 
 * bias
 IREF VDD IBIAS 100n
-XBIAS VDD 0 IBIAS VCM IB_FE IB_PTAT IB_OTA bias
+XBIAS VDD 0 IBIAS VCM IB_FE IB_PTAT IB_OTA 0 bias
 RFEL IB_FE VDD 1meg
 RPTL IB_PTAT VDD 1meg
 
@@ -67,7 +67,7 @@ XDPRE PREB PRE tb_level on=0
 * converter core around the break
 XINT VDD 0 FE_P FE_N VBE1 VBE24 VRL VRH VCM RP RN OUTP OUTN SIN SINB SINS SINSB SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH P1E P2E RSTD REF REFB sc_int
 XOTA VDD 0 IB_OTA FP FN OUTP OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN ota
-XCMP VDD 0 OUTP OUTN CKC PREB BS BSB comparator
+XCMP VDD 0 OUTP OUTN CKC PREB BS BSB 0 comparator
 
 * wire loads as in the core
 XW1 OUTP 0 cparasitic c=20f

@@ -4,7 +4,7 @@ Pirel PTAT core, chopped delta VBE against kT/q ln 24
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 IREF VDD IBIAS 100n
-XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA bias
+XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA VSS bias
 * Where bias is not one of the configuration's cells (the drawn core's own sign-off), its schematic comes
 * from here. Elsewhere signoff drops this copy for its own.
 .include ../ip/bias.spice

@@ -41,14 +41,14 @@ RRL VRLS VRL 20k
 RRH VRHS VRH 20k
 
 * converter core
-XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA bias
+XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA VSS bias
 RFEL IB_FE VDD 1meg
 RPTL IB_PTAT VDD 1meg
-XCLK VDD VSS CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XCLK VDD VSS CLK VSS P1 P1B P2 P2B P1E P2E CKC PREB clkgen
 XSW VDD VSS P1 P1B P2 P2B BS BSB REF_SEL CHOP SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
 XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN P1 P1B P2 P2B SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH P1E P2E INT_RST REF_SEL REFB sc_int
 XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P2 CHOP CHOPB OTA_VCMFB OTA_VBN ota
-XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
+XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB VSS comparator
 
 * core wire loads
 XWC1 P1 VSS cparasitic c=30f

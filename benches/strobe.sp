@@ -34,10 +34,10 @@ EINP OTA_OUTP CM DIF 0 0.5
 EINN OTA_OUTN CM DIF 0 -0.5
 
 * clock generator, switch logic and comparator as in the analog top
-XCLK VDD 0 CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XCLK VDD 0 CLK 0 P1 P1B P2 P2B P1E P2E CKC PREB clkgen
 XSW VDD 0 P1 P1B P2 P2B BS BSB REF_SEL CHOP
 + SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
-XCMP VDD 0 OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
+XCMP VDD 0 OTA_OUTP OTA_OUTN CKC PREB BS BSB 0 comparator
 
 * wire loads of the analog top
 * The integrator's and the OTA's phase switches are left out. Their minimum gates add a few fF to each phase,

@@ -55,8 +55,8 @@ RRH vrhs vrh 1k
 XSENSOR eg 0 sensor ph=7 ph0={ph0:.6f} vos={vos:.6f} slope={slope:.8e}
 
 * the blocks under trim
-XBIAS vdd 0 ibias vcm ibfe ibptat ibota bias
-XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg trim_dac
+XBIAS vdd 0 ibias vcm ibfe ibptat ibota 0 bias
+XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg 0 trim_dac
 XFE vdd 0 eg refg ibfe fep fen fe
 
 * other sinks of the bias block, each into a PMOS diode as in its own block

@@ -1,5 +1,5 @@
 * Pirel bias: cascoded current mirrors and common-mode reference
-.subckt bias VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA
+.subckt bias VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA PD
 
 * input diode stack, 100 nA
 * The outputs are cascoded from the upper diode because the kit's low-voltage NMOS in weak inversion gains
@@ -9,6 +9,13 @@
 * down, at the same area and so the same mismatch.
 XMDC IBIAS IBIAS GATE VSS sg13_lv_nmos w=4u l=4u ng=1
 XMDM GATE GATE VSS VSS sg13_lv_nmos w=4u l=8u ng=1
+
+* power-down
+* Pulling the common gate to VSS turns every NMOS mirror off, and with them the PMOS sources that they feed
+* in the front end, the PTAT core and the OTA. The pull-down has minimum length, because the kit's NMOS
+* leaks least there: at the fast corner a 1 um long device leaks over 1 nA with its gate on VSS, and a
+* minimum one about 30 pA, under 0.1 % of the diode's current.
+XMPD GATE PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * front end sink, 80 nA
 XMFC IB_FE IBIAS NF VSS sg13_lv_nmos w=3.2u l=4u ng=1
@@ -24,8 +31,10 @@ XMOM NO GATE VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * common-mode divider, 5/12 of VDD
 * A ratio of equal rhigh units holds VCM over the resistor corners. Twelve units of about 700 kOhm keep the
-* divider under 0.2 uA at the fast corner.
-XRT1 VDD VT1 VSS rhigh w=0.5u l=237u
+* divider under 0.2 uA at the fast corner. The PMOS at the top opens it in power-down, so VCM falls to VSS.
+* Its 20 kOhm or so is 0.2 % of the string and moves VCM by under 0.1 %.
+XMVD VT0 PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XRT1 VT0 VT1 VSS rhigh w=0.5u l=237u
 XRT2 VT1 VT2 VSS rhigh w=0.5u l=237u
 XRT3 VT2 VT3 VSS rhigh w=0.5u l=237u
 XRT4 VT3 VT4 VSS rhigh w=0.5u l=237u

@@ -1,9 +1,11 @@
 * Two-phase non-overlapping clock with early phases and comparator strobe
-.subckt clkgen VDD VSS CLK P1 P1B P2 P2B P1E P2E CKC PREB
+.subckt clkgen VDD VSS CLK PD P1 P1B P2 P2B P1E P2E CKC PREB
 
-* input buffer
-* Minimum gates with 2:1 PMOS for equal edges. Nothing here drives more than 100 fF of phase wiring.
-XB1 CLK CKB VDD VSS clkgen_inv
+* input buffer, held in phi1 by power-down
+* Minimum gates with 2:1 PMOS for equal edges. Nothing here drives more than 100 fF of phase wiring. PD
+* forces CK high, which is a static state: phi1 closed, phi2 open, and the comparator precharged with its tail
+* off. CLK may keep running, and only the gate's inner node then follows it.
+XB1 PD CLK CKB VDD VSS clkgen_nor2
 XB2 CKB CK VDD VSS clkgen_inv
 
 * cross-coupled phase generator, driving the early phases directly

@@ -1,5 +1,5 @@
 * StrongARM latch and set-reset latch holding BS
-.subckt comparator VDD VSS INP INN CKC PREB BS BSB
+.subckt comparator VDD VSS INP INN CKC PREB BS BSB PD
 
 * latch, evaluating while CKC is high
 * Input pair 2u/0.5u for a few mV of offset, which the loop shapes away. The cross-coupled devices and
@@ -35,6 +35,8 @@ XKP1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 XKN1 Q QB VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
 XKP2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1
 XKN2 QB Q VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1
+* BS low in power-down, against the weak keeper only, since the latch is precharged then
+XMPD Q PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCQ Q VSS cap_cmim w=5.16u l=5.16u
 XCQB QB VSS cap_cmim w=5.16u l=5.16u
 

@@ -1,6 +1,11 @@
 * Chopped folded-cascode OTA with switched-capacitor common-mode feedback
 .subckt ota VDD VSS IB INP INN OUTP OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN
 
+* Power-down needs nothing here. With the bias sinks off, IB rises to VDD and turns every PMOS source off,
+* and VBN falls to VSS. VCMFB then settles on VBN through its refresh switches, because the clock generator
+* holds phi1. A pull-down on VCMFB itself leaked enough in operation to move the output common mode by
+* 10 mV at the fast corner, since the node is refreshed only through 200 fF once a cycle.
+
 * bias diode for the 100 nA IB_OTA sink, mirrored in 50 nA halves
 XMP0 IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XMP7 VBN IB VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
@@ -36,6 +41,7 @@ XMP2 X2 CIN TAIL VDD sg13_lv_pmos w=4u l=1u ng=1
 * folding sinks, 150 nA each (three times VBN) under common-mode control
 XMN1 X1 VCMFB VSS VSS sg13_lv_nmos w=0.9u l=4u ng=1
 XMN2 X2 VCMFB VSS VSS sg13_lv_nmos w=0.9u l=4u ng=1
+
 
 * double NMOS cascode, 2 um long for output resistance
 * The kit's NMOS loses most of its output resistance in weak inversion, and a

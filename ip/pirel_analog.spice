@@ -1,18 +1,18 @@
 * Pirel analog top
 .subckt pirel_analog VDD VSS CLK IBIAS VRL VRH EG
 + TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ INT_RST REF_SEL CHOP BS
++ INT_RST REF_SEL CHOP BS PD
 
 * bias and references
-XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA bias
-XDAC VDD VSS VRL VRH TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFG trim_dac
+XBIAS VDD VSS IBIAS VCM IB_FE IB_PTAT IB_OTA PD bias
+XDAC VDD VSS VRL VRH TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 REFG PD trim_dac
 
 * sensor front end and PTAT core
 XFE VDD VSS EG REFG IB_FE FE_P FE_N fe
 XPTAT VDD VSS IB_PTAT CHOP VBE1 VBE24 ptat_core
 
 * clock phases and switch drives
-XCLK VDD VSS CLK P1 P1B P2 P2B P1E P2E CKC PREB clkgen
+XCLK VDD VSS CLK PD P1 P1B P2 P2B P1E P2E CKC PREB clkgen
 XSW VDD VSS P1 P1B P2 P2B BS BSB REF_SEL CHOP
 + SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH REFB CHOPB swlogic
 
@@ -21,7 +21,7 @@ XINT VDD VSS FE_P FE_N VBE1 VBE24 VRL VRH VCM OTA_INP OTA_INN OTA_OUTP OTA_OUTN
 + P1 P1B P2 P2B SBGS SBGSB SBGX SBGXB SBGH SBGHB SEX SEXH
 + P1E P2E INT_RST REF_SEL REFB sc_int
 XOTA VDD VSS IB_OTA OTA_INP OTA_INN OTA_OUTP OTA_OUTN VCM P1 P2 CHOP CHOPB VCMFB VBN ota
-XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB comparator
+XCMP VDD VSS OTA_OUTP OTA_OUTN CKC PREB BS BSB PD comparator
 
 * estimated wire loads
 * The reference and input nets cross from the front end and the PTAT array to the capacitor array, and the

@@ -13,8 +13,13 @@ T2 = 45.0
 INSERTION_CYCLES = 4096
 
 # readings in use and the sweep that judges them
+# A pH reading takes its T from a 128-cycle temperature conversion. An error in mu_T scales the sensor
+# voltage 4 mu' mu_T Vext and the absolute temperature alike, so it cancels in pH except through the small
+# Vos term, and the longer conversions only cost energy. The temperature output keeps 4096 cycles.
 PH_CYCLES = 1024
 TEMPERATURE_CYCLES = 4096
+PH_TEMPERATURE_CYCLES = 128
+PH_TEMPERATURE_CHOICES = (128, 1024, 4096)
 SWEEP_PH = np.linspace(4, 10, 13)
 SWEEP_TEMPS_C = np.linspace(0, 50, 11)
 
@@ -184,6 +189,7 @@ class Sweep:
     record: TrimRecord
     temp_err_c: float
     ph_err: float
+    ph_err_by_temperature_cycles: dict
     ph_noise_rms: float
     fs_max: float
     offset_share_max: float
@@ -210,12 +216,17 @@ def sweep(model, ph=SWEEP_PH, temps_c=SWEEP_TEMPS_C):
     ph_grid, temp_grid = np.meshgrid(ph, temps_c, indexing="ij")
 
     ph_ones = model.ph_conversion(ph_grid, temp_grid, record.code, PH_CYCLES).ones
-    temp_ones = model.temperature_conversion(temps_c, TEMPERATURE_CYCLES).ones
     mu_prime = (2 * ph_ones - PH_CYCLES) / PH_CYCLES
-    mu_t = temp_ones / TEMPERATURE_CYCLES
 
-    temp_error = record.temperature_c(mu_t) - temps_c
-    ph_error = record.ph(mu_prime, mu_t[None, :]) - ph_grid
+    mu_t = {}
+    for cycles in {TEMPERATURE_CYCLES, *PH_TEMPERATURE_CHOICES}:
+        mu_t[cycles] = model.temperature_conversion(temps_c, cycles).ones / cycles
+
+    temp_error = record.temperature_c(mu_t[TEMPERATURE_CYCLES]) - temps_c
+    ph_errors = {
+        cycles: record.ph(mu_prime, mu_t[cycles][None, :]) - ph_grid for cycles in PH_TEMPERATURE_CHOICES
+    }
+    ph_error = ph_errors[PH_TEMPERATURE_CYCLES]
     _, ph_noise = model.noise(ph_grid, temp_grid, PH_CYCLES)
     full_scale = model.full_scale(ph_grid, temp_grid, record.code)
     offset_share = model.offset_share(temps_c)
@@ -224,6 +235,7 @@ def sweep(model, ph=SWEEP_PH, temps_c=SWEEP_TEMPS_C):
         record=record,
         temp_err_c=_worst(temp_error),
         ph_err=_worst(ph_error),
+        ph_err_by_temperature_cycles={cycles: _worst(errors) for cycles, errors in ph_errors.items()},
         ph_noise_rms=float(ph_noise.max()),
         fs_max=float(full_scale.max()),
         offset_share_max=float(offset_share.max()),

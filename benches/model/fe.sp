@@ -3,7 +3,7 @@ Pirel model figures: source followers against their gates over temperature
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota 0 bias
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XLOTA ib_ota ib_ota vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 

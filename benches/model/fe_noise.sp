@@ -3,7 +3,7 @@ Pirel model figures: differential noise of the source followers in phi1
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota 0 bias
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XLOTA ib_ota ib_ota vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
@@ -25,7 +25,7 @@ RT3 0 t3 1k
 RT2 0 t2 1k
 RT1 0 t1 1k
 RT0 0 t0 1k
-XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg trim_dac
+XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg 0 trim_dac
 
 XFE vdd 0 eg refg ib_fe fe_p fe_n fe
 

@@ -3,7 +3,7 @@ Pirel model figures: DC open-loop gain and offset of the OTA over temperature an
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota 0 bias
 XLFE ib_fe ib_fe vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 

@@ -3,7 +3,7 @@ Pirel model figures: chopped delta VBE of the PTAT core over temperature
 * supply and bias
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota 0 bias
 
 * the other sinks into PMOS diodes as in their own blocks
 XLFE ib_fe ib_fe vdd vdd sg13_lv_pmos w=2u l=8u ng=1

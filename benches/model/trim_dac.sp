@@ -3,7 +3,7 @@ Pirel model figures: trim DAC level at every code over temperature
 * supply, bias and bench references
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota bias
+XBIAS vdd 0 ibias vcm ib_fe ib_ptat ib_ota 0 bias
 XLPT ib_ptat ib_ptat vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XLOTA ib_ota ib_ota vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 VRLS vrls 0 0.14
@@ -30,7 +30,7 @@ RT5 t5s t5 1k
 RT6 t6s t6 1k
 RT7 t7s t7 1k
 
-XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg trim_dac
+XDAC vdd 0 vrl vrh t7 t6 t5 t4 t3 t2 t1 t0 refg 0 trim_dac
 
 * the front end as REFG's load, its sensor side at pH 7
 XSENSOR eg 0 sensor ph=7 ph0=7 vos=0 slope=55e-3
