@@ -174,6 +174,8 @@ if tdone > 0
   echo "vin_mv = $&vin"
   echo "dvbe_mv = $&dvbe"
   echo "ibias_v = $&ibiasavg"
+  echo "vdd_v = $&vsup"
+  echo "wake_cycles = $&wake"
   echo "count = $&count"
   echo "mu = $&mu"
 else

@@ -59,7 +59,7 @@ RPACE PACE 0 1meg
 
 .control
 set num_threads=1
-save i(VDD) v(VRH_SRC) v(VRH) v(VRL_SRC) v(VRL) v(BS) v(VDD) v(XDUT.VCM)
+save i(VDD) v(VRH_SRC) v(VRH) v(VRL_SRC) v(VRL) v(PD_SRC) v(PD) v(BS) v(VDD) v(XDUT.VCM)
 run
 let tclk = 1/32768
 
@@ -69,19 +69,23 @@ let t2 = 6.5*tclk
 meas tran ivdd avg i(VDD) from=$&t1 to=$&t2
 let irh = (v(VRH_SRC) - v(VRH))/1k
 let irl = (v(VRL_SRC) - v(VRL))/1k
+let ipd = (v(PD_SRC) - v(PD))/1k
 meas tran ivrh avg irh from=$&t1 to=$&t2
 meas tran ivrl avg irl from=$&t1 to=$&t2
+meas tran ipin avg ipd from=$&t1 to=$&t2
 meas tran bs find v(BS) at=$&t2
 meas tran vcm find v(XDUT.VCM) at=$&t2
 let vdd_na = abs(ivdd)*1e9
 let vrh_na = abs(ivrh)*1e9
 let vrl_na = abs(ivrl)*1e9
+let pd_na = abs(ipin)*1e9
 let standby = vdd_na + vrh_na + vrl_na
 let vcm_mv = vcm*1e3
 echo "current_na = $&standby"
 echo "vdd_na = $&vdd_na"
 echo "vrh_na = $&vrh_na"
 echo "vrl_na = $&vrl_na"
+echo "pd_pin_na = $&pd_na"
 echo "bs_v = $&bs"
 echo "vcm_mv = $&vcm_mv"
 .endc

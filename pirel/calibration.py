@@ -20,6 +20,25 @@ PH_CYCLES = 1024
 TEMPERATURE_CYCLES = 4096
 PH_TEMPERATURE_CYCLES = 128
 PH_TEMPERATURE_CHOICES = (128, 1024, 4096)
+CLOCK_HZ = 32768
+
+
+def reading_cycles(wake):
+    """Clock cycles of a pH reading from PD falling to the temperature conversion's DONE.
+
+    START is taken wake cycles after PD falls. The pH conversion and the back-to-back temperature
+    conversion each take a reset cycle and N counted cycles, the pH one a done cycle more.
+    """
+    if isinstance(wake, bool) or int(wake) != wake or wake < 0:
+        raise ValueError(f"wake must be a whole number of cycles, got {wake!r}")
+    return int(wake) + (PH_CYCLES + 2) + (PH_TEMPERATURE_CYCLES + 1)
+
+
+def reading_energy_nj(supply_ua, vdd, wake):
+    """VDD energy of a pH reading at a mean supply current, in nJ."""
+    if not (supply_ua > 0 and vdd > 0):
+        raise ValueError("the supply current and voltage must be positive")
+    return supply_ua * 1e-6 * vdd * reading_cycles(wake) / CLOCK_HZ * 1e9
 SWEEP_PH = np.linspace(4, 10, 13)
 SWEEP_TEMPS_C = np.linspace(0, 50, 11)
 

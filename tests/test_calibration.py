@@ -211,3 +211,29 @@ def test_short_temperature_table_fails_sweep():
     )
     with pytest.raises(TableRangeError, match="temperature"):
         sweep(Converter(short, NOMINAL))
+
+
+def test_reading_cycles_and_energy():
+    from pirel.calibration import reading_cycles, reading_energy_nj
+
+    assert reading_cycles(8) == 8 + 1026 + 129
+    assert reading_cycles(0) == 1155
+    # 1 uA at 1 V over 32768 cycles of 32.768 kHz is 1 uJ
+    assert reading_energy_nj(1.0, 1.0, 0) * 32768 / 1155 == pytest.approx(1000.0)
+    assert reading_energy_nj(2.0, 1.2, 8) == pytest.approx(2 * reading_energy_nj(1.0, 1.2, 8))
+
+
+@pytest.mark.parametrize("wake", [-1, 2.5, True])
+def test_reading_cycles_refuses_a_bad_wait(wake):
+    from pirel.calibration import reading_cycles
+
+    with pytest.raises(ValueError):
+        reading_cycles(wake)
+
+
+@pytest.mark.parametrize("current, vdd", [(0.0, 1.2), (1.2, 0.0), (-1.0, 1.2)])
+def test_reading_energy_refuses_no_supply(current, vdd):
+    from pirel.calibration import reading_energy_nj
+
+    with pytest.raises(ValueError):
+        reading_energy_nj(current, vdd, 8)
