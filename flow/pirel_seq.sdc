@@ -27,7 +27,8 @@ set_input_delay -clock clk -max [expr {$clk_period * 0.2}] $controls
 set_input_delay -clock clk -min 10 $controls
 
 # Power-down from the same controller, which changes it on falling clock edges, so its 20 %
-# budget and 10 ns hold count from the falling edge.
+# budget and 10 ns hold count from the falling edge. It reaches only the registers'
+# asynchronous clear, so these delays time its release as recovery and removal.
 set_input_delay -clock clk -clock_fall -max [expr {$clk_period * 0.2}] [get_ports pd]
 set_input_delay -clock clk -clock_fall -min 10 [get_ports pd]
 

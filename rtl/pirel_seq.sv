@@ -3,9 +3,9 @@
 // high converts back to back with one done cycle in between. That edge opens cycle 0, the
 // integrator reset cycle, and latches mode and len. The N cycles that follow are chopped at their
 // midpoint, bs is counted at the edges that open cycles 2 to N+1, and the result and done then
-// hold until the next conversion or power-down. An edge that samples pd high aborts any
-// conversion and clears every output, and after pd falls, as after reset, start is ignored for
-// WAKE_CYCLES edges while the analog part settles.
+// hold until the next conversion or power-down. pd clears every register at once like rst_n,
+// with or without a clock, so it aborts any conversion, and after either is released start is
+// ignored for WAKE_CYCLES edges while the analog part settles.
 
 module pirel_seq #(
     parameter int WAKE_CYCLES = 8
@@ -32,6 +32,7 @@ module pirel_seq #(
     logic [12:0]          next_cycle;
     logic [12:0]          cycles;
     logic [WAKE_BITS-1:0] wake;
+    logic                 clear_n;
 
     // Conversion length
     always_comb begin
@@ -44,18 +45,13 @@ module pirel_seq #(
 
     assign next_cycle = cycle + 13'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Reset and power-down share the asynchronous clear. The host changes pd on falling clk
+    // edges, so its release lands half a period before the next rising edge.
+    assign clear_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             length  <= 2'd0;
-            cycle   <= 13'd0;
-            int_rst <= 1'b0;
-            ref_sel <= 1'b0;
-            chop    <= 1'b0;
-            done    <= 1'b0;
-            busy    <= 1'b0;
-            count   <= 13'd0;
-            wake    <= WAKE_BITS'(WAKE_CYCLES);
-        end else if (pd) begin
             cycle   <= 13'd0;
             int_rst <= 1'b0;
             ref_sel <= 1'b0;

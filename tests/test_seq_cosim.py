@@ -33,12 +33,13 @@ def test_sequencer_in_d_cosim():
 
     # Rising clk edge k is at k + 0.5 periods. Start is high when reset is released before edge 1
     # and when pd falls before edge 50, and it is taken at the first edge after each wake-up wait.
+    # pd clears the outputs as it rises, half a period ahead of the next edge.
     def edge(k):
         return (k + 0.5) * PERIOD_US
 
     assert abs(figures["seq.t_start_us"] - edge(1 + WAKE_CYCLES)) < 1
-    assert abs(figures["seq.t_abort_us"] - edge(40)) < 1
-    assert abs(figures["seq.t_ref_sel_clear_us"] - edge(40)) < 1
+    assert abs(figures["seq.t_abort_us"] - 40 * PERIOD_US) < 1
+    assert abs(figures["seq.t_ref_sel_clear_us"] - 40 * PERIOD_US) < 1
     restart = 50 + WAKE_CYCLES
     assert abs(figures["seq.t_restart_us"] - edge(restart)) < 1
     assert abs(figures["seq.t_restart_end_us"] - edge(restart + 1)) < 1
