@@ -28,7 +28,10 @@ module tb_pirel_seq;
         .int_rst, .ref_sel, .chop, .done, .busy, .count
     );
 
-    always #(HALF_PERIOD) clk = ~clk;
+    // The clock stops low while clock_running is clear
+    bit clock_running = 1'b1;
+
+    always #(HALF_PERIOD) if (clock_running) clk = ~clk;
 
     // Cycle model
     bit     model_active;
@@ -48,17 +51,9 @@ module tb_pirel_seq;
         endcase
     endfunction
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            model_active    = 0;
-            model_cycle     = 0;
-            model_length    = 128;
-            model_mode      = 0;
-            model_ones      = 0;
-            model_done      = 0;
-            model_chop_idle = 0;
-            model_awake     = 0;
-        end else if (pd) begin
+    // Reset and power-down clear the model at once, with or without a clock edge
+    always @(posedge clk or negedge rst_n or posedge pd) begin
+        if (!rst_n || pd) begin
             model_active    = 0;
             model_cycle     = 0;
             model_mode      = 0;
@@ -279,6 +274,65 @@ module tb_pirel_seq;
         end
         convert(1'b0, 2'd0, 1);
 
+        // Start high at one edge only, the last of the wait and then the one after it
+        for (int start_edge = WAKE_CYCLES; start_edge <= WAKE_CYCLES + 1; start_edge++) begin
+            pd <= 1'b1;
+            wait_cycles(2);
+            pd <= 1'b0;
+            wait_cycles(start_edge - 1);
+            mode  <= 1'b1;
+            len   <= 2'd0;
+            start <= 1'b1;
+            wait_cycles(1);
+            start <= 1'b0;
+            expect_bit("busy after start at one edge of the wake-up", busy, start_edge > WAKE_CYCLES);
+            expect_bit("int_rst after start at one edge of the wake-up", int_rst,
+                       start_edge > WAKE_CYCLES);
+            wait_idle();
+            wait_cycles(3);
+            expect_bit("done after start at one edge of the wake-up", done, start_edge > WAKE_CYCLES);
+        end
+
+        // Power-down sampled at the edge that would raise done
+        mode  <= 1'b1;
+        len   <= 2'd0;
+        start <= 1'b1;
+        wait_cycles(1);
+        start <= 1'b0;
+        wait_cycles(128);
+        checks = checks + 1;
+        if (!(model_active && model_cycle == model_length) || busy !== 1'b1 || chop !== 1'b1) begin
+            failures = failures + 1;
+            $display("not in the last cycle of a conversion at %0t ns", $time);
+        end
+        pd <= 1'b1;
+        wait_cycles(1);
+        expect_cleared("at a power-down on the last edge");
+        pd <= 1'b0;
+        expect_no_conversion("after a power-down on the last edge", WAKE_CYCLES + 4);
+        expect_cleared("after a power-down on the last edge");
+
+        // Power-down for one period, mid-conversion and then idle with a result
+        for (int idle = 0; idle < 2; idle++) begin
+            mode  <= 1'b1;
+            len   <= 2'd0;
+            start <= 1'b1;
+            wait_cycles(1);
+            start <= 1'b0;
+            wait_cycles(idle ? 140 : 40 + ($random(seed) & 63));
+            expect_bit("busy before a one-period power-down", busy, !idle);
+            expect_bit("done before a one-period power-down", done, idle);
+            pd <= 1'b1;
+            wait_cycles(1);
+            expect_cleared("in a one-period power-down");
+            pd    <= 1'b0;
+            start <= 1'b1;
+            expect_wake_up("a one-period power-down");
+            start <= 1'b0;
+            wait_idle();
+            wait_cycles(3);
+        end
+
         // Random power-downs of 1 to 16 cycles against random start levels
         len <= 2'd0;
         repeat (8000) begin
@@ -328,6 +382,78 @@ module tb_pirel_seq;
         start <= 1'b0;
         wait_idle();
         wait_cycles(3);
+
+        // Reset and power-down released in either order, with start held high
+        for (int reset_last = 0; reset_last < 2; reset_last++) begin
+            mode  <= 1'b1;
+            len   <= 2'd0;
+            start <= 1'b1;
+            pd    <= 1'b1;
+            wait_cycles(1);
+            #(HALF_PERIOD / 3);
+            rst_n = 1'b0;
+            wait_cycles(2);
+            if (reset_last) begin
+                pd <= 1'b0;
+                wait_cycles(3);
+                #(HALF_PERIOD / 2);
+                rst_n = 1'b1;
+                expect_wake_up("reset released after pd");
+            end else begin
+                #(HALF_PERIOD / 2);
+                rst_n = 1'b1;
+                wait_cycles(3);
+                expect_cleared("with pd still high after reset");
+                pd <= 1'b0;
+                expect_wake_up("pd released after reset");
+            end
+            start <= 1'b0;
+            wait_idle();
+            wait_cycles(3);
+        end
+
+        // Power-down with the clock stopped, mid-conversion and then idle with a result
+        for (int idle = 0; idle < 2; idle++) begin
+            mode  <= 1'b1;
+            len   <= 2'd0;
+            start <= 1'b1;
+            wait_cycles(1);
+            start <= 1'b0;
+            wait_cycles(idle ? 140 : 80 + ($random(seed) & 31));
+            clock_running = 1'b0;
+
+            // Nothing moves until pd rises
+            #(8 * HALF_PERIOD + 137.0);
+            compare();
+            expect_bit("busy with the clock stopped", busy, !idle);
+            expect_bit("done with the clock stopped", done, idle);
+            checks = checks + 1;
+            if (count == 0 || ref_sel !== 1'b1) begin
+                failures = failures + 1;
+                $display("no count in mode 1 with the clock stopped at %0t ns", $time);
+            end
+            pd = 1'b1;
+            #1;
+            compare();
+            expect_cleared("as pd rises with the clock stopped");
+            repeat (4) begin
+                #(2 * HALF_PERIOD);
+                compare();
+                expect_cleared("in a power-down with the clock stopped");
+            end
+
+            // Clock back with pd still high, then the usual wake-up
+            start = 1'b1;
+            clock_running = 1'b1;
+            wait_cycles(3);
+            expect_cleared("in a power-down after the clock restarts");
+            pd <= 1'b0;
+            expect_wake_up("a power-down with the clock stopped");
+            start <= 1'b0;
+            wait_idle();
+            wait_cycles(3);
+            expect_bit("done after a power-down with the clock stopped", done, 1'b1);
+        end
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
