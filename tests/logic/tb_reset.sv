@@ -1,4 +1,4 @@
-// Every sequencer output bit known during and after reset
+// Every sequencer output bit known during and after reset, and in a power-down without a clock
 `timescale 1ns/1ps
 
 module tb_reset;
@@ -25,16 +25,36 @@ module tb_reset;
         .int_rst, .ref_sel, .chop, .done, .busy, .count
     );
 
+    // Second sequencer, whose clock never runs
+    logic        stopped_rst_n = 1'bx;
+    logic        stopped_pd = 1'bx;
+    logic [17:0] stopped_outputs;
+
+    pirel_seq stopped (
+        .clk     (1'b0),
+        .rst_n   (stopped_rst_n),
+        .pd      (stopped_pd),
+        .start, .mode, .len, .bs,
+        .int_rst (stopped_outputs[17]),
+        .ref_sel (stopped_outputs[16]),
+        .chop    (stopped_outputs[15]),
+        .done    (stopped_outputs[14]),
+        .busy    (stopped_outputs[13]),
+        .count   (stopped_outputs[12:0])
+    );
+
     always #(HALF_PERIOD) clk = ~clk;
 
-    task automatic count_unknown;
-        logic [17:0] outputs;
-        outputs = {int_rst, ref_sel, chop, done, busy, count};
+    task automatic count_unknown_in(input logic [17:0] outputs);
         for (int bit_index = 0; bit_index < 18; bit_index++) begin
             checks = checks + 1;
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
                 unknown_outputs = unknown_outputs + 1;
         end
+    endtask
+
+    task automatic count_unknown;
+        count_unknown_in({int_rst, ref_sel, chop, done, busy, count});
     endtask
 
     // Reset, release between clock edges with pd at the given level, and run idle
@@ -52,6 +72,29 @@ module tb_reset;
             count_unknown();
         end
     endtask
+
+    // Power-up without a clock, pd rising while rst_n is still unknown
+    initial begin
+        #(HALF_PERIOD / 4);
+        stopped_pd = 1'b1;
+        repeat (4) begin
+            #(HALF_PERIOD);
+            count_unknown_in(stopped_outputs);
+        end
+
+        stopped_rst_n = 1'b1;
+        repeat (4) begin
+            #(HALF_PERIOD);
+            count_unknown_in(stopped_outputs);
+        end
+
+        // Released with no edge to load anything
+        stopped_pd = 1'b0;
+        repeat (4) begin
+            #(HALF_PERIOD);
+            count_unknown_in(stopped_outputs);
+        end
+    end
 
     initial begin
         // Reset with unknown inputs
