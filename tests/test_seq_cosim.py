@@ -26,6 +26,7 @@ def test_sequencer_in_d_cosim():
     assert figures["seq.count_run"] == 7
     assert figures["seq.count_pd"] == 0
     assert figures["seq.count"] == 32
+    assert figures["seq.count_off"] == 0
     assert figures["seq.done"] == 1
     assert figures["seq.busy"] == 0
     assert figures["seq.ref_sel"] == 1
@@ -45,3 +46,7 @@ def test_sequencer_in_d_cosim():
     assert abs(figures["seq.t_restart_end_us"] - edge(restart + 1)) < 1
     assert abs(figures["seq.t_chop_us"] - edge(restart + 65)) < 1
     assert abs(figures["seq.t_done_us"] - edge(restart + 129)) < 1
+
+    # The clock stops low after edge 190, and pd clears done without it at 193 periods
+    assert figures["seq.clk_stopped_max"] < 0.1
+    assert abs(figures["seq.t_done_clear_us"] - 193 * PERIOD_US) < 1
