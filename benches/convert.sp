@@ -96,12 +96,14 @@ XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 * thermal nodes a path, and moves EG by 0.01 % through the sensor's 100 MOhm.
 * PSP and r3_cmc have no voltage limiting in ngspice, and a Newton solve that fails after a long step is
 * retried from its own last iterate, where these models can return NaN. The pace source therefore puts a
-* breakpoint every 0.2 us over the supply ramp and from PD's fall to the next rising edge but one, so that the
-* OTA's loop starts under short steps. After that every phase edge follows a clock edge within a
-* microsecond, so the steps are short there anyway.
+* breakpoint every 0.2 us over the supply ramp and over the whole wake-up from PD's fall to START, so that the
+* OTA's loop starts under short steps. A pace of only 1.5 cycles after PD's fall let a pH 10 run stop two
+* cycles later, after a step of 157 ns, while the OTA's folding nodes were still far from their level.
+* After START every phase edge follows a clock edge within a microsecond, so the steps are short there
+* anyway.
 .options reltol=1e-3 chgtol=3e-16 rshunt=1e12
 VPACE PACE 0 PULSE(0 1m 0 0.2u 0.2u 0.2u 0.6u {ceil(12u/0.6u)})
-VPACEW PACEW 0 PULSE(0 1m {twake} 0.2u 0.2u 0.2u 0.6u {ceil(1.5*tclk/0.6u)})
+VPACEW PACEW 0 PULSE(0 1m {twake} 0.2u 0.2u 0.2u 0.6u {ceil((wake+0.5)*tclk/0.6u)})
 RPACE PACE 0 1meg
 RPACEW PACEW 0 1meg
 .param tstop={tconv + 130.5*tclk}

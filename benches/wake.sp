@@ -54,7 +54,7 @@ XDUT VDD 0 CLK IBIAS VRL VRH EG TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 * solver settings and pacing as in the convert deck
 .options reltol=1e-3 chgtol=3e-16 rshunt=1e12
 VPACE PACE 0 PULSE(0 1m 0 0.2u 0.2u 0.2u 0.6u {ceil(12u/0.6u)})
-VPACEW PACEW 0 PULSE(0 1m {twake} 0.2u 0.2u 0.2u 0.6u {ceil(1.5*tclk/0.6u)})
+VPACEW PACEW 0 PULSE(0 1m {twake} 0.2u 0.2u 0.2u 0.6u {ceil((wake+0.5)*tclk/0.6u)})
 RPACE PACE 0 1meg
 RPACEW PACEW 0 1meg
 .tran 0.1u {2*wake*tclk+3*tclk} 0 2u

@@ -23,6 +23,7 @@ OTA_SWEPT = np.arange(0, 51, 1, dtype=float)
 # deck names with the tables that each one writes
 RUNS = {
     "sc_int": (),
+    "ota_start": ("ota_start.ic",),
     "ota": ("ota_steps.txt",),
     "ptat": ("ptat_op.txt", "ptat_sweep.txt"),
     "fe": ("fe_p.txt", "fe_p_27.txt", "fe_n.txt", "fe_n_27.txt", "fe_op.txt"),
@@ -54,13 +55,14 @@ OTA_STEP = 0.02
 OTA_STEP_TOLERANCE = 0.05
 OTA_ROUGHNESS = 0.01
 
-# OTA configurations, each a pair of injection steps, in the deck's order: the CMFB phase and the input
-# common mode inner, then groups of output level and chopper state that start at balance with the chopper
-# low and step the output by 50 mV
+# OTA configurations, each a pair of injection steps at one chopper state, output level and input common
+# mode. The deck visits them in one cycle per temperature in which each row changes exactly one control, the
+# chopper only at balance, and which ends where it began.
 OTA_LEVEL_STEP = 0.05
 OTA_LEVELS = OTA_LEVEL_STEP * np.arange(-2, 3)
-OTA_INNER = 4
-OTA_CONFIGURATIONS = 2 * len(OTA_LEVELS) * OTA_INNER
+OTA_COMMON_MODES = (0.40, 0.65)
+OTA_VISITS = (0, 1, 2, 1, 0, -1, -2, -1, 0)
+OTA_CONFIGURATIONS = 2 * len(OTA_LEVELS) * len(OTA_COMMON_MODES)
 OTA_COLUMNS = 8
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -68,7 +70,7 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 def deck_text(name, header, netlist):
     """The deck's template with the sign-off's models and cells and the bench's sensor after its title."""
-    template = (DECKS / f"{name}.sp").read_text()
+    template = (DECKS / f"{name}.sp").read_text().replace("$DECKS", str(DECKS))
     title, _, body = template.partition("\n")
     includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{SENSOR}"']
     return "\n".join([title, *includes, body])
@@ -278,11 +280,66 @@ def check_monotonic(levels):
         )
 
 
+def ota_sequence():
+    """Rows of the OTA deck's sweep as (injection sign, common-mode index, output level, chopper state).
+
+    Levels go out and back from balance for each chopper state, the common mode alternates from one level
+    to the next, and the injection's sign alternates inside a level, so each row changes one control.
+    """
+    rows = []
+    sign, mode = -1, 0
+    for chop in (0, 1):
+        for visit in OTA_VISITS:
+            level = OTA_LEVEL_STEP * visit
+            for row_sign, row_mode in ((sign, mode), (-sign, mode), (-sign, 1 - mode), (sign, 1 - mode)):
+                rows.append((row_sign, row_mode, level, chop))
+            mode = 1 - mode
+    rows.append(rows[0][:3] + (0,))
+    return rows
+
+
+def ota_sources():
+    """The deck's B sources for the sweep index cfg, each a sum of steps at the half indices."""
+    rows = ota_sequence()
+
+    def steps(column, value=lambda x: x):
+        levels = [value(row[column]) for row in rows]
+        terms = [f"{levels[0]:g}"]
+        for index in range(1, len(levels)):
+            change = levels[index] - levels[index - 1]
+            if abs(change) > 1e-12:
+                terms.append(f"{change:+g}*(v(cfg) > {index - 0.5:g})")
+        return " ".join(terms)
+
+    lines = [
+        "* OTA deck sweep, written by pirel/blocks.py (ota_sources) from ota_sequence()",
+        f"BB0 b0 0 V={steps(0, lambda sign: (sign + 1) / 2)}",
+        f"BB3 b3 0 V={steps(1)}",
+        f"BOUT out 0 V={steps(2)}",
+        f"BB1 b1 0 V={steps(3)}",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def ota_picks():
+    """The configurations in order of first visit, and the sweep rows of each one's two injections."""
+    rows = ota_sequence()
+    order, picks = [], {}
+    for index, (sign, mode, level, chop) in enumerate(rows[:-1]):
+        key = (chop, round(level / OTA_LEVEL_STEP), mode)
+        if key not in picks:
+            order.append(key)
+            picks[key] = {}
+        picks[key].setdefault(sign, index)
+    return order, np.array([[picks[key][-1], picks[key][1]] for key in order])
+
+
 def ota_layout():
     """Chopper state and differential output level (V) of each OTA configuration."""
-    group = np.arange(OTA_CONFIGURATIONS) // OTA_INNER + 2
-    chop = (group // len(OTA_LEVELS)) % 2
-    level = OTA_LEVELS[group % len(OTA_LEVELS)]
+    order, _ = ota_picks()
+    chop = np.array([key[0] for key in order])
+    level = OTA_LEVEL_STEP * np.array([key[1] for key in order])
     return chop, level
 
 
@@ -292,9 +349,6 @@ def ota_steps(rows, what):
     Both come as (configurations, points). The offset is Vos in v_out = A·(v_inp − v_inn + Vos), which
     the pair gives as Vos = v_out/A − v_in at the mean of its two points.
     """
-    config = np.rint(rows[..., 1]).astype(int)
-    if not np.all(config == np.arange(2 * OTA_CONFIGURATIONS)[:, None]):
-        raise SimulationError(f"{what}: configurations out of order")
     chop, level = ota_layout()
     if np.any(rows[..., 2] != np.repeat(chop, 2)[:, None]):
         raise SimulationError(f"{what}: the chopper states are not those of the configurations")
@@ -332,14 +386,19 @@ def read_ota(folder):
     """Lowest gain over every configuration, and the offset in each chopper state, by temperature.
 
     The offset of a chopper state is taken at balance (0 V out), as the value of largest magnitude over the
-    CMFB phases and input common modes, with its sign.
+    input common modes, with its sign.
     """
     folder = Path(folder)
-    table = values(folder / "ota_steps.txt", OTA_COLUMNS, rows=2 * OTA_CONFIGURATIONS * len(OTA_SWEPT))
-    swept = table.reshape(2 * OTA_CONFIGURATIONS, len(OTA_SWEPT), OTA_COLUMNS)
-    for row in swept:
+    length = len(ota_sequence())
+    table = values(folder / "ota_steps.txt", OTA_COLUMNS, rows=length * len(OTA_SWEPT))
+    grid = table.reshape(len(OTA_SWEPT), length, OTA_COLUMNS)
+    if np.any(np.rint(grid[..., 1]) != np.arange(length)):
+        raise SimulationError("ota_steps.txt: the sweep's indices are out of order")
+    for row in grid.transpose(1, 0, 2):
         expect_temperatures(row[:, 0], OTA_SWEPT, "ota_steps.txt")
 
+    _, picks = ota_picks()
+    swept = grid[:, picks.ravel(), :].transpose(1, 0, 2)
     columns = np.searchsorted(OTA_SWEPT, TEMPERATURES)
     gains, offsets = ota_steps(swept, "ota_steps.txt")
     gains, offsets = gains.T[columns], offsets.T[columns]
@@ -362,6 +421,14 @@ def check_smooth(gains):
             f"ota: the gain of configuration {column} leaves its neighbours by {bend[row, column] * 100:.2f} % "
             f"at {TEMPERATURES[row + 1]:g} degC, a false operating point"
         )
+
+
+def write_nodesets(source, target):
+    """The node voltages that ngspice's wrnodev wrote, as .nodeset lines."""
+    lines = [line for line in Path(source).read_text().splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise SimulationError(f"{Path(source).name} holds no node voltage")
+    Path(target).write_text("".join(".nodeset " + line[4:] + "\n" for line in lines))
 
 
 def run_deck(folder, name, header, netlist, vdd):
@@ -392,9 +459,12 @@ def run_blocks(folder, header, netlist, corner, process, vdd, seed):
     vdd = float(vdd)
 
     results = {}
+    (folder / "ota_sequence.spice").write_text(ota_sources())
     for name in RUNS:
         try:
             figures = run_deck(folder, name, header, netlist, vdd)
+            if name == "ota_start":
+                write_nodesets(folder / "ota_start.ic", folder / "ota_start.ns")
             if name == "sc_int":
                 results[name] = read_capacitors(figures)
             elif name == "ota":

@@ -15,6 +15,10 @@ from pirel.blocks import (
     deck_text,
     load,
     ota_layout,
+    ota_picks,
+    ota_sequence,
+    ota_sources,
+    write_nodesets,
     read_capacitors,
     read_dac,
     read_fe,
@@ -60,14 +64,15 @@ def no_offset(config, temperature):
 
 
 def ota_rows(temperatures, gain_of, offset_of=no_offset):
-    """Injection steps of every configuration, with v_out = A·(v_in + Vos) and v_in = level + injection − v_out."""
+    """The deck's sweep rows, with v_out = A·(v_in + Vos) and v_in = level + injection − v_out."""
+    order, _ = ota_picks()
     chop, level = ota_layout()
     rows = []
-    for index in range(2 * OTA_CONFIGURATIONS):
-        config, sign = divmod(index, 2)
-        for temperature in temperatures:
+    for temperature in temperatures:
+        for index, (sign, mode, row_level, row_chop) in enumerate(ota_sequence()):
+            config = order.index((row_chop, round(row_level / 0.05), mode))
             gain = gain_of(config, temperature)
-            drive = level[config] + 0.01 * (2 * sign - 1) + offset_of(config, temperature)
+            drive = level[config] + 0.01 * sign + offset_of(config, temperature)
             output = gain * drive / (1 + gain)
             difference = drive - offset_of(config, temperature) - output
             rows.append((temperature, index, chop[config], level[config], output, difference, 0.5, 0.65))
@@ -266,38 +271,57 @@ def test_dac_refuses_missing_code(tmp_path):
 
 def test_ota_layout():
     chop, level = ota_layout()
-    assert chop.tolist() == [0] * 12 + [1] * 20 + [0] * 8
-    assert level[::4] * 1e3 == pytest.approx([0, 50, 100, -100, -50, 0, 50, 100, -100, -50])
-    assert np.count_nonzero(level == 0) == 8
-
-    # the output never moves by more than 50 mV between groups, but where the chopper swaps the outputs
-    steps = np.abs(np.diff(level[::4]))
-    swaps = np.diff(chop[::4]) != 0
-    assert np.all(steps[~swaps] <= 0.05 + 1e-12)
-    assert np.all(level[::4][1:][swaps] == -level[::4][:-1][swaps])
+    assert chop.tolist() == [0] * 10 + [1] * 10
+    assert level[::2] * 1e3 == pytest.approx([0, 50, 100, -50, -100, 0, 50, 100, -50, -100])
+    assert np.count_nonzero(level == 0) == 4
 
 
-def test_ota_deck_decodes_the_layout():
-    # the deck's B sources, evaluated for every index, give the chopper and level that the reader expects
-    deck = (blocks.DECKS / "ota.sp").read_text().splitlines()
-    sources = {line.split()[0]: line.split("V=", 1)[1] for line in deck if line.startswith(("BB", "BOUT", "BGRP"))}
-    chop, level = ota_layout()
-    for index in range(2 * OTA_CONFIGURATIONS):
+def test_ota_sequence_changes_one_control_a_row():
+    rows = ota_sequence()
+    assert rows[-1] == rows[0]
+    for before, after in zip(rows, rows[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
+        if before[3] != after[3]:
+            assert before[2] == after[2] == 0
+        assert abs(after[2] - before[2]) <= 0.05 + 1e-12
+
+
+def test_ota_picks_pair_both_injections_of_each_configuration():
+    order, picks = ota_picks()
+    rows = ota_sequence()
+    assert len(order) == len(set(order)) == OTA_CONFIGURATIONS
+    for (chop, level, mode), (low, high) in zip(order, picks):
+        assert rows[low] == (-1, mode, pytest.approx(0.05 * level), chop)
+        assert rows[high] == (1, mode, pytest.approx(0.05 * level), chop)
+
+
+def test_ota_sources_decode_the_sequence():
+    # the B sources, evaluated at every index, give the rows of the sequence
+    sources = {line.split()[0]: line.split("V=", 1)[1] for line in ota_sources().splitlines() if line.startswith("B")}
+    for index, (sign, mode, level, chop) in enumerate(ota_sequence()):
 
         def decoded(name):
-            expression = sources[name].replace("v(cfg)", str(float(index)))
-            expression = expression.replace("v(group)", f"({sources['BGRP'].replace('v(cfg)', str(float(index)))})")
-            return eval(expression, {"floor": math.floor})
+            return eval(sources[name].replace("v(cfg)", str(float(index))))
 
-        config, sign = divmod(index, 2)
-        assert decoded("BB0") == sign
-        assert decoded("BB1") == chop[config]
-        assert decoded("BOUT") == pytest.approx(level[config], abs=1e-12)
-        assert (decoded("BB2"), decoded("BB3")) == (config % 2, config // 2 % 2)
-    assert any("wrdata ota_steps.txt v(tc) v(cfg) v(b1) v(out) " in line for line in deck)
+        assert decoded("BB0") == (sign + 1) / 2
+        assert decoded("BB3") == mode
+        assert decoded("BOUT") == pytest.approx(level, abs=1e-12)
+        assert decoded("BB1") == chop
+    deck = (blocks.DECKS / "ota.sp").read_text()
+    assert f"dc vcfg 0 {len(ota_sequence()) - 1} 1 temp 0 50 1" in deck
+    assert "wrdata ota_steps.txt v(tc) v(cfg) v(b1) v(out) " in deck
 
 
-@pytest.mark.parametrize("worst", [0, 17, 39])
+def test_nodesets_from_wrnodev(tmp_path):
+    (tmp_path / "start.ic").write_text("* solution\n.ic v(vdd) = 1.14\n.ic v(xbias.gate) = 0.22\n")
+    write_nodesets(tmp_path / "start.ic", tmp_path / "start.ns")
+    assert (tmp_path / "start.ns").read_text() == ".nodeset v(vdd) = 1.14\n.nodeset v(xbias.gate) = 0.22\n"
+    (tmp_path / "empty.ic").write_text("* solution\n")
+    with pytest.raises(SimulationError):
+        write_nodesets(tmp_path / "empty.ic", tmp_path / "empty.ns")
+
+
+@pytest.mark.parametrize("worst", [0, 9, 19])
 def test_ota_takes_lowest_configuration(tmp_path, worst):
     def gain_of(config, temperature):
         gain = 20000 - 100 * temperature
@@ -338,18 +362,19 @@ def test_ota_gives_offset_of_each_chopper_state(tmp_path):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ota_offset_is_the_largest_over_phase_and_common_mode(tmp_path, order):
-    # four balanced configurations a chopper state, with the largest magnitude first or last
+def test_ota_offset_is_the_largest_over_common_mode(tmp_path, order):
+    # two balanced configurations a chopper state, with the larger magnitude first or last
     chop, level = ota_layout()
-    spread = np.array([-0.4e-3, 0.1e-3, 0.3e-3, -0.2e-3])[::order]
+    spread = np.array([-0.4e-3, 0.3e-3])[::order]
 
     def offset_of(config, temperature):
-        return spread[config % 4] * (1 if chop[config] == 0 else -2)
+        return spread[config % 2] * (1 if chop[config] == 0 else -2)
 
     write_ota(tmp_path, lambda config, temperature: 15000.0, offset_of)
     _, low, high = read_ota(tmp_path)
     assert low == pytest.approx(np.full(TEMPERATURES.size, -0.4e-3), abs=1e-9)
     assert high == pytest.approx(np.full(TEMPERATURES.size, 0.8e-3), abs=1e-9)
+    assert np.count_nonzero(level == 0) == 4
 
 
 def test_signed_largest_keeps_sign_in_both_orders():
