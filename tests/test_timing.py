@@ -103,6 +103,9 @@ Transient timepoints = 188768
 Accepted timepoints = 144720
 Rejected timepoints = 44048
 Transient analysis time = 512.3
+idd_ua = 1.25
+vdd_v = 1.2
+wake_cycles = 8
 """
 
 
@@ -137,6 +140,15 @@ def test_post_counts_a_flip_and_the_cost(tmp_path):
     assert figures["mos_devices"] == "7"
     assert float(figures["evaluations_per_cycle"]) == pytest.approx(626000 * 7 / 133.5, rel=1e-5)
     assert figures["transient_seconds"] == "512.3"
+    # 1.25 uA at 1.2 V over 8 + 1026 + 129 cycles of 32.768 kHz
+    assert float(figures["reading_nj"]) == pytest.approx(1.25e-6 * 1.2 * 1163 / 32768 * 1e9, rel=1e-3)
+
+
+def test_post_fails_without_the_deck_figures(tmp_path):
+    write_run(tmp_path, [], log=RUSAGE.replace("wake_cycles = 8\n", ""))
+    done = run_post(tmp_path)
+    assert done.returncode == 1
+    assert "wake_cycles" in done.stderr
 
 
 def test_post_fails_without_waves(tmp_path):
