@@ -51,9 +51,12 @@ Pins
    * - RST_N
      - in
      - sequencer reset, active low
+   * - PD
+     - in
+     - power-down, active high, changed on a falling CLK edge
    * - START
      - in
-     - starts a conversion, seen as a level while idle
+     - starts a conversion, seen as a level while idle, and ignored for 8 cycles after PD falls or RST_N rises, so it is held until BUSY rises
    * - MODE
      - in
      - 0 pH, 1 temperature, latched at START
@@ -74,7 +77,7 @@ Pins
      - extended gate of the sensor
    * - COUNT[12:0]
      - out
-     - ones of the last conversion
+     - ones of the last conversion, valid while DONE is high and cleared by PD and by the next START
    * - DONE, BUSY
      - out
      - count valid, converting
@@ -96,7 +99,7 @@ Operating conditions
    * - bias current into IBIAS
      - 100 nA
    * - references VRL and VRH
-     - 0.14 V and 0.26 V
+     - 0.14 V and 0.26 V, each from a source of 1 kΩ or less
    * - sensor
      - about 55 mV/pH at 25 °C, pH0 near 7, offset up to ±40 mV, through a source impedance of 100 MΩ with 1 pF on EG
 

@@ -420,3 +420,52 @@ The 23-device fault stopped reaching the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Once signoff/pirel.toml gave ptat_core its layout, the ptat bench simulated the extracted core, which still held 24 devices, so the fault that drops XQ24 from the schematic read −0.43 % at 0 °C and was no longer caught. Its patch no longer applied either, because the wire loads that it held as context were gone. The patch now also wires one array device of the layout as a dummy, and the fault rebuilds the layout with ``make layout`` before its run, which brings ΔVBE back to −1.79 % at 0 °C (tt).
+
+Power-down pull-downs that leaked
+---------------------------------
+
+The first power-down put 1 µm long NMOS pull-downs on the bias block's common gate and on the OTA's VCMFB, long so that they would leak little in operation. The startup bench then failed at the fast corner with the output common mode 247 mV above VCM, and the first wake bench the same. An operating point of single devices at ff and 50 °C showed why: with its gate on VSS, a 0.15 µm wide NMOS leaks 1.4 nA at 1 µm length and 0.9 nA at 4 µm, against 52 pA for a 0.3 µm one at minimum length, since the kit's halo implants raise the threshold of short devices only. VCMFB is refreshed through 200 fF once a cycle, so 1.4 nA moves it by about 0.2 V. With the pull-down removed the startup bench read 17.7 mV again, and with a minimum-length one 27.7 mV. The OTA now has no power-down device at all, because its sinks and sources are already off with the bias, and VCMFB settles on VBN through its refresh switches. The bias block's pull-down has minimum length too.
+
+In power-down every gate whose input sits at VDD leaks through its oxide, and long devices leak most: the clock generator's delay stage (0.15 µm × 16 µm, 12 nA at the fast corner) and the comparator's keepers (9 nA) lead the standby current there. The PD pin's own gates draw 0.09 nA from the host at the fast corner.
+
+Whole-circuit runs stopped after the power-down
+-----------------------------------------------
+
+With every conversion starting in power-down, the first runs stopped where the old ones had not, each after a Newton solve that failed and was retried from NaN (Whole-circuit run stopped in the solver).
+
+- pH 10 at tt stopped 2 cycles after PD fell, 1 µs after a falling clock edge, after steps of 82 to 157 ns. The pace source then gave breakpoints for only 1.5 cycles after PD's fall, and the OTA's folding nodes were still far from their level (X1 at 0.83 V). Rerun to 3.6 cycles with nothing else changed, it stopped at the same point. With the pace over the whole wake-up it ran on, and so did runs with steps up to 0.5 µs or a relative tolerance of 5e-4, while a charge tolerance of 1e-16 C stopped at the same point. The pace now covers the whole wake-up, from PD's fall to START, as it covered the start-up after the supply ramp before. This costs about 1.5 % more Newton iterations.
+- The temperature conversion at the slow corner stopped at cycle 58.5, and the agreement bench's pH 4 conversion at the slow corner at cycle 132.5, both 327 to 329 ns after a falling clock edge, after steps of about 6 ns. The strobe bench at the slow corner puts a cluster of edges there: late φ2 crosses VDD/2 at 334 ns, the precharge returns at 337 ns, and the C_bg and C_ext drives switch at 335 to 338 ns. This is the late-φ2 edge where the diagnostic build first saw the switch logic's failed solves. Rerun with the same deck to 57 cycles, the slow temperature conversion took exactly the same time points as the run that stopped, so the stop is deterministic for a given deck. With the pace over the wake-up, the same conversion ran to its end (count 79), while the agreement bench's conversion stopped. The cause, a failed solve among simultaneous gate transitions in models without voltage limiting, is not removed.
+
+OTA model deck failed on a third of the parts
+---------------------------------------------
+
+`make fullscale` ran the model bench on 100 seeded parts at the slow corner, and 35 of them failed: 32 in the OTA's DC loop deck with 'Transient op failed' and three where the gain left its neighbours by over 1 %. The same deck with the bias block as it was before the power-down failed for 20 of the 100 parts, and the sign-off's samples 3 and 6 were among the failures, so the sign-off's 10 parts had passed by the draw of their seeds. The deck swept temperature inner and the 80 configurations outer, so each new configuration met the temperature's return from 50 to 0 °C and needed an operating point from scratch, which failed in about one case in six at reltol 1e-6.
+
+Trials, each on the 32 failing parts or all 100:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - setting
+     - result
+   * - abstol 1e-11, or reltol 1e-5 or 1e-4
+     - 28, 23 and 20 of 100 failed
+   * - more gmin or source steps, or itl1 500
+     - no change on three failing parts
+   * - a nodeset on IBIAS and the bias gate
+     - 62 of 100 failed
+   * - IBIAS with a compliance that falls to zero at VDD
+     - 12 of the 32 failing parts still failed
+   * - configurations inner (temperature outer), in the old order
+     - 99 of 100 failed, at the CMFB phase's swap of every other row
+   * - supply and bias ramped from zero over the first indices
+     - every part failed at 0.4 to 0.5 V of supply, where the ideal loop asks the OTA for levels it cannot reach
+   * - controls interpolated between configurations
+     - every part failed where both CMFB phases were half on
+   * - one CMFB phase, old order, one temperature
+     - continuation held but for the chopper's swap at ±100 mV
+   * - chopper swap at balance alone
+     - held on all 16 parts tried
+
+The deck now holds φ1, since the CMFB's phase only moves capacitors that are open in DC, and sweeps a cycle of 73 rows per temperature with the configurations inner. Each row changes one control (the injection's sign, the input common mode, the output level by 50 mV, or the chopper at balance), and the last row is the first one again, so the temperature steps at the same configuration. The first point starts from nodesets that a solve at reltol 1e-3 writes (benches/model/ota_start.sp), which converged for all 100 parts. Two parts still needed more than 200 iterations to follow a change of the injection's sign, so the limit is 1000. On parts 1, 2 and 5 the new deck's gains agree with the old within 0.06 dB and its offsets within 0.01 µV.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan, and R21 to R27 from the review of the built specification. The work on R21 to R24 changed the clock phases, the comparator and the switch network, and that changed plan was reviewed again in the same way (R28 to R32). That review also worked the phase order, the strobe against the earliest φ2 edge, the keeper's hold through the precharge, the C_bg drives in every state, the idle bank's charge on VCM, switch resistance at the slow corner, reset, mode and chopper changes, and the merged bias, and showed no fault there. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
+The plan was reviewed against the specification before any design work, and the first whole circuit was reviewed again once it was built. Each finding below was shown with a failing case. R1 to R9 were fixed in the plan, R10 to R14 come from the review of the first whole circuit, R15 to R20 from the review of the comparator's new strobe and precharge, which was given only the specification and the changed plan, and R21 to R27 from the review of the built specification. The work on R21 to R24 changed the clock phases, the comparator and the switch network, and that changed plan was reviewed again in the same way (R28 to R32). The power-down, the wake-up wait and the reading plan were reviewed the same way, given only the specification and the changed plan (R33 to R38). That review also worked the phase order, the strobe against the earliest φ2 edge, the keeper's hold through the precharge, the C_bg drives in every state, the idle bank's charge on VCM, switch resistance at the slow corner, reset, mode and chopper changes, and the merged bias, and showed no fault there. The last column names the test or run that covers each one, and says so plainly where that run is not built or not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -135,18 +135,18 @@ The plan was reviewed against the specification before any design work, and the 
    * - R25
      - The ladder's code-dependent current through VRL and VRH adds DNL that grows with the references' source impedance, which the datasheet does not bound.
      - hidden operating condition
-     - Not built yet.
-     - Open.
+     - The datasheet bounds each reference's source impedance at 1 kΩ, the impedance through which every bench drives them, and gives the current that VRH sources and VRL sinks over the codes. The ladder's own switch to VRH for the power-down is 8 µm wide, so it adds a tenth of that impedance.
+     - The DAC rows (dac bench, 30 seeds at three corners, sources of 1 kΩ), whose figures are therefore the DNL at the stated limit, and the convert runs.
    * - R26
      - A reading of a 1024-cycle pH and a 4096-cycle temperature conversion costs 257 nJ at tt.
      - costs energy
-     - Not built yet.
-     - Open.
+     - A reading takes its T from a 128-cycle temperature conversion. An error in μ_T scales both 4·μ'·μ_T·Vext and the absolute temperature, so it cancels in pH but for the small trimmed Vos term. The model bench prints the pH error with 128, 1024 and 4096-cycle temperatures for every part, and the 128-cycle one gives up less than 0.001 pH. A reading is then 1163 cycles from PD falling, about 53 nJ at tt.
+     - ph_error over 10 seeded parts at three corners (with the 128-cycle temperature), the printed ph_err_t1024 and ph_err_t4096, and the project row reading_energy (convert bench, at most 100 nJ at tt).
    * - R27
      - The worst full scale, 0.546 over 10 seeded parts a corner, has no stated σ or yield.
      - margin unstated
-     - Not built yet.
-     - Open.
+     - `make fullscale` runs the model bench on 100 seeded parts at the slow corner, where full scale has the least margin, and benches/fullscale.py gives the mean, σ, worst and the yield that a normal fit implies. The datasheet records them.
+     - make fullscale (outside CI), recorded in the datasheet. Its first run found the OTA model deck failing for a third of the parts (R37).
    * - R28
      - The changed plan gave C_ext's short drive as OAI21(P1B, P2B, BS), which reads as NOT BS. Built that way, C_ext's input plates float in φ1 whenever BS = 1, the reference charge of a temperature conversion sums to at most one step, and a behavioural run of 128 cycles counts 127 against 87.7.
      - breaks a row if built as written
@@ -165,10 +165,40 @@ The plan was reviewed against the specification before any design work, and the 
    * - R31
      - With PD asserted the clock generator, switch logic and strobe keep toggling, since no phase equation has a PD term, and the summing plates switch onto an undriven VCM.
      - the plan's power-down not met
-     - Not built yet. Gating both early phases and the strobe with PD, and resetting the latch, is the fix the review proposed.
-     - Open, with the power-down.
+     - The clock generator's input is NOR(PD, CLK), so PD holds CK high: φ1 and early φ1 closed, both φ2 phases open, the precharge on and the strobe low, whatever CLK does. An NMOS resets the comparator's latch, so BS is low. VCM goes to VSS with its divider open, and the summing plates hold it statically.
+     - standby_current at three corners, with BS printed low, and the wake bench, whose runs start in power-down with CLK running.
    * - R32
      - conversion_cost holds device evaluations, not the CPU time of a conversion, and about 6 µs an evaluation is what 10 minutes allows.
      - verification gap
      - The row stays on counts, because seconds on a shared machine vary from run to run. The convert and agreement benches now print transient_seconds, ngspice's own CPU time of the transient, beside the counts, and the README gives it.
      - tests/test_logs.py and tests/test_timing.py, and the run_time row of signoff/pending.
+   * - R33
+     - The sequencer stays clocked through power-down and leaks, and no row counts it. About 40 flip-flops of the kit draw about 1.5 nA each at tt and 27 °C, clock power included (8.7 nA at ff and 50 °C, from an operating point of one flip-flop), which is comparable with the analog standby. The flow's power report gives leakage only at its library corners (−40 and 125 °C). PD cleared the outputs only at a clock edge, so they stayed undefined until the clock ran.
+     - costs margin, verification gap
+     - PD now clears the sequencer asynchronously, through the clear that reset uses, so its outputs are zero from the moment PD rises and the host may stop CLK in power-down, which removes the clock power. The flow bench prints the sequencer's leakage at its two library corners (about 131 and 231 nW). A standby figure of the synthesised netlist at 0 to 50 °C is not built.
+     - logic bench (PD with the clock stopped), reset test with PD high and no clock, flow bench leakage_nw, and the open row sequencer_standby in signoff/pending.
+   * - R34
+     - No bench checked the sequencer's power-down. A sequencer that ignored 0 to 7 edges after PD falls runs the convert deck exactly as the right one does.
+     - verification gap
+     - The logic bench checks START at the eighth and ninth edges after PD falls, PD and START at the same edge, PD in the last cycle of a conversion, RST_N released after PD falls, one-cycle PD pulses, and PD with the clock stopped. Copies with the wait at 7 or 9 edges, and with PD synchronous again, fail it (run once each, not kept as faults).
+     - logic bench (0 failures), reset test, tests/test_seq_cosim.py.
+   * - R35
+     - A START pulse inside the wake-up wait is lost without any sign, so a host that waits for DONE hangs.
+     - interface
+     - START is a level. The datasheet states that START is ignored for 8 cycles after PD falls or RST_N is released, and that the host holds START until BUSY rises.
+     - The datasheet, and the logic bench's START cases.
+   * - R36
+     - PD clears COUNT and DONE, so a host that raises PD right after DONE, or a back-to-back reading, has one clock period to read a result.
+     - interface
+     - No change to the logic. The datasheet states that COUNT is valid while DONE is high and is cleared by PD or the next START, and the reading plan reads the pH count before it starts the temperature conversion, which costs idle cycles of about 45 pJ each.
+     - The datasheet.
+   * - R37
+     - Found by the first `make fullscale`: the model's OTA deck failed for 32 of 100 seeded parts at the slow corner (and 20 of 100 with the bias block before the power-down), at operating points from scratch that its sweep needed at each change of configuration. Samples 3 and 6 of the sign-off's own ten failed.
+     - blocks a row
+     - The deck now sweeps the configurations inner and the temperature outer, in a cycle of 73 rows that changes one control a row and changes the chopper only at balance, so every point but the first continues from its neighbour. The first point starts from nodesets of a solve at reltol 1e-3. Gains agree with the old deck within 0.06 dB and offsets within 0.01 µV on the parts where both ran (Design notes, 'OTA model deck failed on a third of the parts').
+     - make fullscale (100 parts at the slow corner) and the model bench in CI.
+   * - R38
+     - The changed plan gave the ladder's VRH current as up to 0.42 µA, the VRH switch as about 100 Ω, and b as near zero. A solution of the ladder gives at most 0.307 µA, the switch is 98 to 167 Ω, and b is about 12 K with the model's NF(T).
+     - document only
+     - The datasheet takes its currents from the dac bench (at most 0.29 µA) and states the switch at about 165 Ω at the slow corner. The reading plan's argument uses b/T of about 4 %, which leaves the cancellation within 0.001 pH.
+     - dac bench, model bench ph_err_t128 against ph_err_t4096.

@@ -3,8 +3,9 @@
 
 * power-down, the ladder opened at its VRH end
 * Every bit's high switch hangs on VRHD, so opening this one switch leaves the whole ladder at VRL with no
-* current. It carries the ladder's whole code-dependent current, so it is wide: about 100 Ohm at the slow
-* corner, a tenth of the 1 kOhm reference source that the DNL rows already include.
+* current. It carries the ladder's whole code-dependent current, so it is wide: 100 to 170 Ohm over the
+* corners, a sixth of the 1 kOhm reference source that the DNL rows already include at most. At minimum
+* length it also leaks least when open.
 XIPD PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XINPD PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPD VRHD PDB VRH VSS sg13_lv_nmos w=8u l=0.13u ng=1

@@ -94,7 +94,8 @@ The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15 to 29 
 |---|---|---|
 | clk | in | 32.768 kHz, a cycle opens at the rising edge (φ1 while high) |
 | rst_n | in | asynchronous reset, active low |
-| start | in | seen as a level while idle, so a held start converts back to back |
+| pd | in | power-down, active high, clears every register at once like rst_n, and released on a falling edge |
+| start | in | seen as a level while idle, so a held start converts back to back, and ignored for 8 edges after pd falls or rst_n rises |
 | mode | in | 0 pH, 1 temperature, latched at start into ref_sel |
 | len[1:0] | in | 0, 1, 2 and 3 select 128, 1024, 4096 and 4096 cycles |
 | bs | in | comparator bit, sampled at every rising edge |
@@ -102,9 +103,9 @@ The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15 to 29 
 | ref_sel | out | reference select, changes only in cycle 0 |
 | chop | out | 0 for cycles 1 to N/2, 1 for the rest |
 | done, busy | out | count valid, converting |
-| count[12:0] | out | ones counted at the edges that open cycles 2 to N+1 |
+| count[12:0] | out | ones counted at the edges that open cycles 2 to N+1, cleared by pd and by start |
 
-In ngspice the sequencer runs through d_cosim (`simulation="ivlng"`) from build/rtl/pirel_seq_cosim.vvp, whose wrapper has one input vector {clk, rst_n, start, mode, len[1], len[0], bs} and one output vector {int_rst, ref_sel, chop, done, busy, count[12:0]}.
+In ngspice the sequencer runs through d_cosim (`simulation="ivlng"`) from build/rtl/pirel_seq_cosim.vvp, whose wrapper has one input vector {clk, rst_n, pd, start, mode, len[1], len[0], bs} and one output vector {int_rst, ref_sel, chop, done, busy, count[12:0]}.
 
 ## Sequencer flow
 
@@ -118,6 +119,7 @@ The clock is 32.768 kHz, and every port delay counts from its rising edge:
 |---|---|---|
 | bs | 17.26 µs late, 1 µs early | the comparator's latch decides in the gap after φ1 ends, half a period after the edge |
 | rst_n, start, mode, len | 20 % of the period late, 10 ns early | driven by the capsule's controller from the same clock |
+| pd | 20 % of the period late, 10 ns early, from the falling edge | changed on a falling edge, and timed as recovery and removal, since it clears the registers asynchronously |
 | int_rst, ref_sel, chop | must settle within 1 µs of the edge | the switch logic acts on them from the start of φ1 |
 | count, done, busy | 20 % of the period | read by the controller on the same clock |
 
@@ -146,6 +148,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scri
 | `signoff sim signoff/pirel.toml BENCH --corner tt` | one bench at one corner while designing |
 | `signoff sim signoff/pirel.toml flow` | runs the sequencer through the OpenROAD flow and prints its routing, slack and power figures (about 80 s) |
 | `make plots` | runs the model bench on the nominal part at tt, slow and fast and draws the datasheet's PNG curves into doc/ (about a minute, needs matplotlib) |
+| `make fullscale` | runs the model bench on 100 seeded parts at the slow corner and prints the full scale's mean, σ and implied yield (outside CI) |
 | `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (38 minutes on three shared cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
