@@ -434,7 +434,28 @@ Whole-circuit runs stopped after the power-down
 With every conversion starting in power-down, the first runs stopped where the old ones had not, each after a Newton solve that failed and was retried from NaN (Whole-circuit run stopped in the solver).
 
 - pH 10 at tt stopped 2 cycles after PD fell, 1 µs after a falling clock edge, after steps of 82 to 157 ns. The pace source then gave breakpoints for only 1.5 cycles after PD's fall, and the OTA's folding nodes were still far from their level (X1 at 0.83 V). Rerun to 3.6 cycles with nothing else changed, it stopped at the same point. With the pace over the whole wake-up it ran on, and so did runs with steps up to 0.5 µs or a relative tolerance of 5e-4, while a charge tolerance of 1e-16 C stopped at the same point. The pace now covers the whole wake-up, from PD's fall to START, as it covered the start-up after the supply ramp before. This costs about 1.5 % more Newton iterations.
-- The temperature conversion at the slow corner stopped at cycle 58.5, and the agreement bench's pH 4 conversion at the slow corner at cycle 132.5, both 327 to 329 ns after a falling clock edge, after steps of about 6 ns. The strobe bench at the slow corner puts a cluster of edges there: late φ2 crosses VDD/2 at 334 ns, the precharge returns at 337 ns, and the C_bg and C_ext drives switch at 335 to 338 ns. This is the late-φ2 edge where the diagnostic build first saw the switch logic's failed solves. Rerun with the same deck to 57 cycles, the slow temperature conversion took exactly the same time points as the run that stopped, so the stop is deterministic for a given deck. With the pace over the wake-up, the same conversion ran to its end (count 79), while the agreement bench's conversion stopped. The cause, a failed solve among simultaneous gate transitions in models without voltage limiting, is not removed.
+- The temperature conversion at the slow corner stopped at cycle 58.5, and the agreement bench's pH 4 conversion at the slow corner at cycle 132.5, both 327 to 329 ns after a falling clock edge, after steps of about 6 ns. The strobe bench at the slow corner puts a cluster of edges there: late φ2 crosses VDD/2 at 334 ns, the precharge returns at 337 ns, and the C_bg and C_ext drives switch at 335 to 338 ns. This is the late-φ2 edge where the diagnostic build first saw the switch logic's failed solves. Rerun with the same deck to 57 cycles, the slow temperature conversion took exactly the same time points as the run that stopped, so the stop is deterministic for a given deck. With the pace over the wake-up, the same conversion ran to its end (count 79), while the agreement bench's conversion stopped, in the sign-off run of 6cfb2b3 too. The cause, a failed solve among simultaneous gate transitions in models without voltage limiting, is not removed.
+
+Three settings were run on the agreement bench's slow deck as the sign-off wrote it, one change each, directly in ngspice. Each ran to its end and counted 32, as at tt and fast, but each needed more Newton iterations than the conversion-cost row allows (800,000 device evaluations a cycle, 406,000 iterations for this run's 277 devices and 140.5 cycles):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - setting
+     - result
+   * - steps up to 1 µs instead of 2 µs
+     - count 32, 413,372 iterations (815,000 evaluations a cycle)
+   * - charge tolerance 1e-16 C instead of 3e-16 C
+     - count 32, 456,749 iterations (900,000)
+   * - relative tolerance 5e-4 instead of 1e-3
+     - count 32, 520,478 iterations (1,026,000)
+   * - the comparator's precharge returning with early φ2 instead of late φ2 (PREB from P2E), so that it leaves the late-φ2 cluster
+     - count 32, 422,752 iterations (833,000)
+
+The pH 7 conversion at the slow and cold crossing (`make crossings` on 6cfb2b3) stopped the same way, at cycle 93.5, 0.3 µs after a falling clock edge. So two of the four conversions at slow transistors and 0 °C stopped, where none of five had before the power-down. Which of the power-down's changes moves these odds was not found.
+
+So the deck sits where each change that lets this run end costs 2 to 28 % more than the row allows, and the slow corner's temperature conversion already uses 787,693 of its 800,000. The circuit and deck stay as they are, and the agreement bench's two rows at the slow corner stay open in signoff/pending with this record. Moving the precharge would also need the strobe bench and every conversion of the sign-off run again.
 
 OTA model deck failed on a third of the parts
 ---------------------------------------------

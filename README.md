@@ -14,57 +14,61 @@ Pirel is a pH-to-digital hard macro for an ingestible capsule, on IHP SG13G2 wit
 
 ## Status
 
-Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout, and every one reaches its end: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench.
+Every block of the plan is on transistors in ip/, with the analog top ip/pirel_analog.spice, and the PTAT core is drawn (layout/ptat_core.py). Every conversion of the sign-off simulates the whole circuit with the sequencer in d_cosim and the PTAT core as extracted from its layout: pH 4, 7 and 10 at the typical corner, temperature at all three corners, pH 4 on three mismatch seeds and pH 4 at all three corners in the agreement bench. Each starts in power-down from the supply ramp and wakes exactly eight cycles before its START, so the rows cover the first conversion after a wake-up. In the sign-off run below, eleven of the twelve ran to their end. The agreement bench's conversion at the slow corner stopped in the solver at cycle 132.5, 329 ns after a falling clock edge, where late φ2, the comparator's precharge and the switch drives all change within a few nanoseconds (Design notes, 'Whole-circuit runs stopped after the power-down'). Its two rows stay open in signoff/pending.
 
-A conversion now costs about 700,000 device evaluations a clock cycle (Newton iterations times the 269 MOS devices, over every cycle of the run), against 1.67 million before, and 8 to 9 minutes of one core on an idle machine. Design notes, 'Device evaluations of a conversion', give each trial with its counts. The circuit has fewer devices (merged bias devices, single-NMOS switches where the nodes allow, switch logic of complex gates), each late phase closes 100 to 200 ns after its early phase so that no island's two sides close together, and the deck takes steps of up to 2 µs. The same conversions at a relative tolerance ten times tighter count the same. This changed the phases' timing, so the changed plan was reviewed again against the specification (Design review, R28 to R32). Its one open finding is that the power-down will have to stop the clock generator and the strobe, which waits for the power-down itself.
+PD powers the macro down between readings. It turns off the bias mirrors and everything that they feed, opens the VCM divider and the trim DAC's ladder at VRH, holds the clock generator in φ1 with the comparator precharged, and resets BS. The sequencer clears its registers at once and waits eight cycles after PD falls before it takes START. The macro then draws 12.5 nA from VDD, VRH and VRL together at tt and 78 nA at the fast corner, where the gate leakage of long devices in the clock generator and the comparator leads. A reading is a 1024-cycle pH conversion followed by a 128-cycle temperature conversion, whose error cancels in the pH, and costs 53 nJ at tt (Datasheet, 'Power-down' and 'Supply current and energy'). The changed plan was reviewed again against the specification (Design review, R33 to R38).
+
+A conversion costs about 750,000 device evaluations a clock cycle (Newton iterations times the 277 MOS devices, over every cycle of the run, power-down and wake-up included), against 1.67 million before the circuit was cut down, and about 9 minutes of one core. Design notes, 'Device evaluations of a conversion', give each trial with its counts.
 
 The comparator evaluates for only 10 to 16 ns after CLK falls, on the held integrator output, and then rests with its tail off until late φ2 restores the precharge. BS is held by a set-reset latch whose set and reset devices drive both nodes past a weak keeper, so a long solver step cannot throw it (Design notes, 'Comparator re-decided in the gap'). The convert bench's sequencer is clocked from CLK through an adc_bridge 5 ns late, and the bench prints decision_flips, the BS changes in any cycle after the first clock edge outside the window from the falling edge to 1 µs after it. The strobe bench (benches/strobe.sp) holds the phase gaps, the strobe and precharge timing and the comparator's decisions at every corner.
 
 In each mode the bank that the mode leaves idle holds its summing plates on VCM, so the OTA's offset reaches the integrator through 5 units in pH mode and 8 in temperature mode instead of 9 (Design notes, 'Idle capacitor banks'). The error model carries each seeded part's OTA offset in each chop half and prints its share of full scale.
 
-Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives). Every one of the 43 rows that signoff judged there is met, and both conversions count 64 with decision_flips 0 (doc/crossings.rst, written by `make crossings` on this circuit). The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, and no conversion was run at the two crossings of passives against transistors.
+Each block's shortest bench and a pH 7 conversion were also run at the crossings that the specification's ranges allow beyond the three corners (slow and cold at typical passives, fast and hot at 1.14 V, and slow and fast transistors against fast and slow passives), on 6cfb2b3's circuit (doc/crossings.rst, written by `make crossings`). Every block row that signoff judged there is met. The conversion at fast and hot counts 64 with decision_flips 0, and the one at slow and cold stopped in the solver at cycle 93.5, 0.3 µs after a falling clock edge, as the agreement bench's slow conversion did, so its eight rows have no figure. The DAC's and the trim search's rows are mismatch rows, which were run there on the nominal part only and are not judged, no conversion was run at the two crossings of passives against transistors, and the standby and wake benches were not run at the crossings.
 
 The whole-circuit transient used to stop in ngspice with 'timestep too small'. Design notes, 'Whole-circuit run stopped in the solver', give the mechanism that a diagnostic build of the device models showed. The convert deck crosses every clock edge in 1 ns segments and ramps the supply in 0.5 µs segments, and a pace source keeps the steps short while the OTA's loop starts. The gates of the logic carry estimated wire loads on their local nets, and the extracted PTAT core keeps the schematic's selft=0 (layout/device_params.py), since each of these stopped runs or flipped a latch in the solver when it was missing.
 
-Figures below come from `signoff run signoff/pirel.toml` the run of `bash .ci/run` on a clean clone of 6d14fbe with nothing beside it, whose circuit and benches this commit keeps. Both configurations ended SIGNOFF PASS, and an earlier run on 795d164, whose only later change is a refactor of the model's table lookup, gave the same figures. Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
+Figures below come from `signoff run signoff/pirel.toml` in the run of `bash .ci/run` on a clean clone of 6cfb2b3 with nothing beside it, whose circuit and benches this commit keeps. It ended SIGNOFF FAIL for pirel, because the agreement bench's conversion at the slow corner stopped, and SIGNOFF PASS for ptat_core. Each view is the schematic with estimated wire loads, but for the PTAT core, which is extracted. The core is also signed off alone by signoff/ptat_core.toml, where it passes DRC and LVS.
 
 | row | limit | worst figure | over | view |
 |---|---|---|---|---|
-| trim residual at the converter input | ±1 mV | 0.335 mV (−0.171 to 0.335) | 30 seeded parts at tt, slow and fast | schematic |
-| DAC DNL | ±0.8 LSB | 0.699 and −0.614 LSB | 30 mismatch samples at 3 corners | schematic |
-| DAC smallest step | ≥ 0 LSB | 0.386 LSB | same | schematic |
-| DAC LSB | 0.46 to 0.48 mV | 0.46835 to 0.46855 mV | same | schematic |
+| trim residual at the converter input | ±1 mV | 0.318 mV (−0.161 to 0.318) | 30 seeded parts at tt, slow and fast | schematic |
+| DAC DNL | ±0.8 LSB | 0.621 and −0.422 LSB | 30 mismatch samples at 3 corners, references through 1 kΩ | schematic |
+| DAC smallest step | ≥ 0 LSB | 0.578 LSB | same | schematic |
+| DAC LSB | 0.46 to 0.48 mV | 0.46831 to 0.46851 mV | same | schematic |
 | DAC reference current | ≤ 0.5 µA | 0.293 µA (fast) | same | schematic |
 | chopped ΔVBE against (kT/q)·ln 24 | ±1 % | −0.441 % to +0.445 % | 3 corners at 0 and 50 °C | extracted |
-| OTA phase margin | ≥ 60° | 79.3° (slow, φ1 at 0.65 V of input common mode) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
+| OTA phase margin | ≥ 60° | 79.3° (slow) | φ2 of both modes, φ1 hold, reset, both chopper states, input common mode 0.40 to 0.65 V | schematic |
 | CMFB phase margin | ≥ 45° | 88.8° (fast) | same | schematic |
-| OTA open-loop gain (project row) | ≥ 70 dB | 73.2 dB (fast), 75.1 dB (slow), 81.5 dB (tt) | same, and pH φ2 at ±50 and ±100 mV of differential output | schematic |
-| output common mode 8 cycles after a VDD ramp | ±50 mV | 17.6 mV (fast) | 3 corners | schematic |
-| logic bench failures | 0 | 0 of 124590 checks | RTL | RTL in Icarus |
-| unknown outputs after reset | 0 | 0 of 234 checks | RTL | RTL in Icarus |
+| OTA open-loop gain (project row) | ≥ 70 dB | 73.2 dB (fast), 81.5 dB (tt) | same, and pH φ2 at ±50 and ±100 mV of differential output | schematic |
+| output common mode 8 cycles after a VDD ramp | ±50 mV | 17.7 mV (fast) | 3 corners | schematic |
+| standby current from VDD, VRH and VRL with PD high (project row) | ≤ 100 nA | 78.4 nA (fast), 12.5 nA (tt), 3.8 nA (slow) | 3 corners, CLK running, IBIAS off | schematic |
+| output common mode at START, 8 cycles after PD falls (project row) | ±50 mV | 17.2 mV (fast) | 3 corners | schematic |
+| VCM and ΔVBE at START against 8 cycles later (project rows) | ±2 mV, ±0.1 % | −0.033 mV, −0.008 % (slow) | 3 corners | schematic |
+| logic bench failures | 0 | 0 of 189314 checks | RTL | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 of 702 checks | RTL, PD low and high, clock stopped | RTL in Icarus |
 | 128-cycle pH conversions, count minus ideal | ±3 counts | +0.33, 0.00 and −0.33 (counts 32, 64 and 96 for pH 4, 7 and 10) | tt | schematic, PTAT core extracted |
 | 128-cycle temperature conversion after pH idle | ±3 counts | −0.79 (slow, count 79), +0.32 (tt, 88), +0.60 (fast, 95) | 3 corners | schematic, PTAT core extracted |
-| pH 4 on mismatch seeds | ±3 counts | +1.33 (seed 2, count 33), −0.67 (31) and +0.33 (32) | 3 seeds at tt | schematic, PTAT core extracted |
-| pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) | 3 corners | schematic, PTAT core extracted |
+| pH 4 on mismatch seeds | ±3 counts | −1.67 (seed 2, count 30), +0.33 (32) and −0.67 (31) | 3 seeds at tt | schematic, PTAT core extracted |
+| pH 4 in the agreement bench | ±3 counts | +0.33 (count 32) at tt and fast, none at slow (the run stopped) | 3 corners | schematic, PTAT core extracted |
+| model count minus transistor count | ±1 count | 0 at tt and fast, none at slow | 3 corners | model and transistors |
 | supply current while converting | ≤ 5 µA | 1.237 µA | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
+| energy of a pH reading (project row) | ≤ 100 nJ | 52.7 nJ | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
 | non-overlap gap, late phase to the other early phase (project row) | ≥ 100 ns | 133.8 ns (fast) | 3 corners | schematic |
 | comparator tail on while precharged (project row) | 0 ns | 0 ns | 3 corners | schematic |
 | decision to the end of the strobe (project row) | ≥ 0 ns | 8.0 ns (fast) | inputs of ±10 µV to ±10 mV, 3 corners | schematic |
 | comparator decisions against the input's sign (project row) | 0 | 0 | same | schematic |
-| BS changes outside the window from each falling clock edge to 1 µs after it, temperature conversion (project row) | 0 | 0 | 3 corners | schematic, PTAT core extracted |
-| the same in the pH conversions (project row) | 0 | 0 | pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
-| device evaluations a clock cycle, temperature conversion (project row) | ≤ 800,000 | 743,305 (slow), 712,698 (tt), 689,513 (fast) | 3 corners | schematic, PTAT core extracted |
-| the same in the pH conversions (project row) | ≤ 800,000 | 736,232 (pH 7), 697,333 (pH 4), 699,577 (pH 10) | tt | schematic, PTAT core extracted |
+| BS changes outside the window from each falling clock edge to 1 µs after it (project rows) | 0 | 0 | temperature at 3 corners, pH 4, 7 and 10 at tt | schematic, PTAT core extracted |
+| device evaluations a clock cycle, temperature conversion (project row) | ≤ 800,000 | 787,693 (slow), 747,644 (tt), 715,999 (fast) | 3 corners | schematic, PTAT core extracted |
+| the same in the pH conversions (project row) | ≤ 800,000 | 765,531 (pH 10), 764,339 (pH 7), 752,758 (pH 4) | tt | schematic, PTAT core extracted |
 
-A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 269 MOS devices of its netlist, over every clock cycle of the run, the supply ramp and idle cycles included. The twelve conversions of this run took 2,550 to 2,780 Newton iterations a clock cycle (340,415 to 390,995 in all, against 4,690 a cycle before), and each took 8.1 to 9.4 minutes of transient CPU time with eight running at once, 103 core-minutes in all (figure transient_seconds, and 9.3 to 10.5 minutes and 117 core-minutes in the run on 795d164). On an idle machine a pH 7 conversion took 8.2 to 9.1 minutes (Design notes, 'Device evaluations of a conversion'). The whole of CI took 28.8 minutes on 8 cores and 168 core-minutes of CPU in this run (user and system, from `time bash .ci/run`), and 31.7 minutes and 185 core-minutes in the run on 795d164, against the specification's aim of 30 minutes. Since one of the two runs missed the aim on the same work, it stays open in signoff/pending. A machine of 2 cores would need at least 84 to 93 minutes.
+A conversion's cost is its Newton iterations from ngspice's own count (`rusage`) times the 277 MOS devices of its netlist, over every clock cycle of the run (140.5 cycles, the supply ramp, power-down and wake-up included). The conversions of this run took 2,580 to 2,840 Newton iterations a clock cycle (362,575 to 399,534 in all), and each took 8.6 to 9.5 minutes of transient CPU time with eight running at once (figure transient_seconds). The power-down's eight devices and the wake-up's paced steps cost about 4 % more a cycle than before, and the slow corner's temperature conversion now sits within 1.6 % of the row's limit. The whole of CI took 29.4 minutes on 8 cores and 178 core-minutes of CPU in this run (user and system, from `time bash .ci/run`), against the specification's aim of 30 minutes, so a machine of 2 cores would need at least 89 minutes. The aim stays open in signoff/pending, because the run before this work missed it on the same kind of load.
 
-The planted faults are caught: a sequencer that never chops fails the logic bench (10419 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (−1.78 % to −1.81 %), and a drawn array device with its emitter left open fails LVS of the core. At 50 °C the 23-device fault reads −0.94 % to −0.98 %, just inside the row.
+The planted faults are caught: a sequencer that never chops fails the logic bench (14104 failures), a PTAT array of 23 devices, in the schematic and the layout, fails the ΔVBE row at 0 °C (down to −1.81 %), a VCM divider left connected in power-down fails standby_current at tt and fast (up to 270 nA, and 97 nA at the slow corner, where the high-resistance passives hold it just inside), and a drawn array device with its emitter left open fails LVS of the core.
 
-The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners, three 80 nA branches against the plan's 0.18 µA) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
+The PTAT core draws 0.233 µA from VDD (ptat bench, figure idd_ua, tt). The front end (0.23 to 0.25 µA over the corners) and the OTA (about 0.55 µA) were read in design runs that are not part of the sign-off, and the bias block's current was not measured apart.
 
-Seed 2 of the mismatch run reads 1.3 counts high and seed 1 reads 0.7 low because their mismatch draws give a ΔVBE of 85.1 mV and 78.4 mV against 81.9 mV for the nominal part (convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The draws change whenever the netlist's devices change, since the kit draws per instance in netlist order. The calibration absorbs this spread as a gain error, so the row holds the transistors to the count that the plan's table gives, not the calibrated reading.
-
-Before the comparator's strobe was shortened, one temperature conversion at the slow corner had a BS change outside its window, a set-reset latch thrown by a Newton step 0.52 µs after a rising edge. No conversion of this run, nor those of the crossings, has one.
+The mismatch seeds read within ±1.7 counts because their draws move ΔVBE (77.1 mV for seed 2 against 81.9 mV for the nominal part, convert bench, figure dvbe_mv), and the ideal count is taken from (kT/q)·ln 24. The draws change whenever the netlist's devices change, since the kit draws per instance in netlist order, so the power-down's devices gave new draws. The calibration absorbs this spread as a gain error.
 
 The supply current is the mean current from VDD over a conversion. The bench's IBIAS of 100 nA and the reference currents come from their own sources and are not in it. It is 1.10 µA at the slow corner and 1.45 µA at the fast one (convert bench, temperature conversions, figure idd_ua).
 
@@ -76,15 +80,18 @@ These figures come from the model bench of the same sign-off run (10 seeded part
 
 | row | limit | worst figure |
 |---|---|---|
-| temperature after calibration | ±1.0 °C | −0.140 °C (tt, seed 3), −0.137 (fast), +0.120 (slow) |
-| pH after the procedure, 1024 cycles | ±0.1 pH | −0.0104 (fast, seed 3), +0.0100 (slow), +0.0085 (tt) |
+| temperature after calibration | ±1.0 °C | −0.138 °C (slow, seed 8), +0.134 (fast) |
+| pH after the procedure, 1024-cycle pH and 128-cycle temperature | ±0.1 pH | −0.0104 (slow, seed 7), +0.0102 |
+| the same with a 1024 or 4096-cycle temperature (printed, not a row) | none | +0.0099 and +0.0098 |
 | pH noise of a 1024-cycle reading, estimate from .noise and kT/C | 0.02 pH | 0.00084 |
-| largest share of full scale (the signal's) | 0.6 | 0.539 (slow, seed 5) |
-| OTA offset's share of full scale in a chop half (printed, not a row) | none | 0.103 (slow, seed 7, whose OTA offset is 6.3 mV) |
-| lowest OTA gain over ±100 mV of output, model deck | none | 73.0 dB (slow and fast) |
-| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt, slow and fast (32 and 32 at each) |
+| largest share of full scale (the signal's) | 0.6 | 0.522 (tt, seed 5) |
+| OTA offset's share of full scale in a chop half (printed, not a row) | none | 0.121 (seed 10) |
+| lowest OTA gain over ±100 mV of output, model deck | none | 71.6 dB |
+| model count minus transistor count, pH 4, 128 cycles | ±1 count | 0 at tt and fast (32 and 32), none at slow, where the transistor run stopped |
 
-The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15 to 29 s of one core for its block runs and 6.3 s at most for the procedure and the sweep. The OTA's offset adds to the signal in a chop half, so seed 7 uses up to about 0.5 + 0.1 of full scale there. The planted fault cbg_two_units (C_bg of 2 units a side) moves the full-scale figure to 0.99 to 1.08, which fails the row in the same run.
+The stretch rows (±0.3 °C and ±0.05 pH) are met as well. A run took 15 to 28 s of one core for its block runs and 5.1 s at most for the procedure and the sweep. The planted fault cbg_two_units (C_bg of 2 units a side) moves the full-scale figure to 0.96 to 1.04, which fails the row in the same run.
+
+`make fullscale` ran the same bench on 100 seeded parts at the slow corner, where the full scale has least margin (outside CI, on 85dc47f, whose blocks and model 6cfb2b3 keeps). The full scale has a mean of 0.507 and a σ of 0.0175, and the worst of the 100 parts is 0.543, so the limit of 0.6 lies 5.3 σ above the mean, a yield of 1 − 6·10⁻⁸ if the spread is normal. The OTA offset's share reaches 0.184 in one of the 100 parts and averages 0.049. Every other model row was met on all 100 parts (temperature within ±0.141 °C, pH within ±0.0113). The model's OTA deck was rebuilt for this run, because it failed for a third of the parts before (Design notes, 'OTA model deck failed on a third of the parts').
 
 `make plots` draws the datasheet's curves (doc/plots.py, which needs matplotlib, unlike CI).
 
@@ -125,16 +132,17 @@ The clock is 32.768 kHz, and every port delay counts from its rising edge:
 
 The setup slack is therefore set by the 1 µs budget of the switch controls, and the hold slack by the shortest register-to-register path at the fast corner. The power is quoted at the higher of the two corners, with the comparator bit changing in half the cycles, the controls still, and the clock toggling twice a period. Leakage makes up about three quarters of it at the slow corner.
 
-These figures come from `signoff sim signoff/pirel.toml flow` on this commit's RTL and flow settings, which took 78 to 85 s in three runs (81 to 91 s of user CPU, on two threads):
+These figures come from the flow bench of the same sign-off run:
 
 | figure | value | row |
 |---|---|---|
 | route_violations | 0 | flow_routing, at most 0 |
 | setup_slack_ns | 998.9 ns (slow, ref_sel to its output) | flow_setup, at least 0 |
 | hold_slack_ns | 0.13 ns (fast, chop's register to itself) | flow_hold, at least 0 |
-| power_uw | 0.291 µW (slow), 0.246 µW at the fast corner | for the datasheet |
+| power_uw | 0.313 µW (slow) | for the datasheet |
+| leakage_nw | 231 nW (slow, 125 °C), 131 nW (fast, −40 °C) | for the datasheet |
 
-The routed block has 33 registers, 190 logic gates, 42 port and repair buffers and 16 clock-tree cells, on a die 146.4 µm square that includes the platform's power ring. The logic's GDS is not checked for DRC or LVS here, since the flow's `make lvs` fails as installed.
+The routed block has 37 registers (four of them the wake-up counter), 193 logic gates and 9 inverters, 44 repair buffers and 12 clock-tree cells (from `signoff sim signoff/pirel.toml flow` on the same RTL), on a die 146.4 µm square that includes the platform's power ring. The logic's GDS is not checked for DRC or LVS here, since the flow's `make lvs` fails as installed.
 
 ## Running it
 
@@ -149,7 +157,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scri
 | `signoff sim signoff/pirel.toml flow` | runs the sequencer through the OpenROAD flow and prints its routing, slack and power figures (about 80 s) |
 | `make plots` | runs the model bench on the nominal part at tt, slow and fast and draws the datasheet's PNG curves into doc/ (about a minute, needs matplotlib) |
 | `make fullscale` | runs the model bench on 100 seeded parts at the slow corner and prints the full scale's mean, σ and implied yield (outside CI) |
-| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (38 minutes on three shared cores in the recorded run, outside CI) |
+| `make crossings` | runs the block benches at the four crossings of benches/crossings.toml and pH 7 at two of them, then writes doc/crossings.rst (about 40 minutes on three cores in the recorded run, outside CI) |
 | `python3 benches/crossings.py --report` | rewrites doc/crossings.rst from the runs already in build/crossings, with each row's status as signoff gave it, and runs nothing |
 
 The main job is a pH 7 conversion on transistors at the typical corner, which prints the count and μ':
