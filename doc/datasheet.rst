@@ -229,7 +229,7 @@ A capsule reads every few seconds or minutes and keeps the macro in power-down i
 - the clock generator holds φ1 whatever CLK does, with both φ2 phases open, the comparator precharged and its tail off, and BS is reset low;
 - the sequencer's registers are cleared at once, without a clock edge, so BUSY, DONE, COUNT and the integrator controls read 0. PD during a conversion aborts it.
 
-The host changes PD on a falling CLK edge, switches its IBIAS source off with PD (if it stays on, its 100 nA flows to VSS through the bias diode), and keeps VRL and VRH driven, which then carry leakage only. CLK may keep running or be stopped. Stopping it saves the sequencer's clock power, and the benches keep it running, which is the worse case for the analog part. After PD falls the sequencer ignores START for 8 cycles (W), the same wait as after RST_N, so the host holds START until BUSY rises.
+The host changes PD on a falling CLK edge, switches its IBIAS source off with PD (if it stays on, its 100 nA flows to VSS through the bias diode), and keeps VRL and VRH driven, which then carry leakage only. CLK may keep running or be stopped. Stopping it saves the sequencer's clock power, and the benches keep it running, which is the worse case for the analog part. After PD falls the sequencer ignores START for 8 cycles (W), the same wait as after RST_N, so the host holds START until BUSY rises. The figures below come from the standby and wake benches of the sign-off run named under Specification.
 
 .. list-table::
    :header-rows: 1

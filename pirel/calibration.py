@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pirel.model import KELVIN
+from pirel.model import KELVIN, PERIOD
 from pirel.ratio import ph_ratio, temperature_ratio
 from pirel.trim import search_code
 
@@ -20,7 +20,6 @@ PH_CYCLES = 1024
 TEMPERATURE_CYCLES = 4096
 PH_TEMPERATURE_CYCLES = 128
 PH_TEMPERATURE_CHOICES = (128, 1024, 4096)
-CLOCK_HZ = 32768
 
 
 def reading_cycles(wake):
@@ -38,7 +37,7 @@ def reading_energy_nj(supply_ua, vdd, wake):
     """VDD energy of a pH reading at a mean supply current, in nJ."""
     if not (supply_ua > 0 and vdd > 0):
         raise ValueError("the supply current and voltage must be positive")
-    return supply_ua * 1e-6 * vdd * reading_cycles(wake) / CLOCK_HZ * 1e9
+    return supply_ua * 1e-6 * vdd * reading_cycles(wake) * PERIOD * 1e9
 SWEEP_PH = np.linspace(4, 10, 13)
 SWEEP_TEMPS_C = np.linspace(0, 50, 11)
 
