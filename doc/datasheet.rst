@@ -101,14 +101,14 @@ Operating conditions
    * - references VRL and VRH
      - 0.14 V and 0.26 V, each from a source of 1 kΩ or less
    * - sensor
-     - about 55 mV/pH at 25 °C, pH0 near 7, offset up to ±40 mV, through a source impedance of 100 MΩ with 1 pF on EG
+     - about 55 mV/pH at 25 °C, pH0 within 7 ± 0.1, offset up to ±40 mV, through a source impedance of 100 MΩ with 1 pF on EG
 
 Calibration
 -----------
 
 Each part is trimmed and calibrated once, as a tester would do it, in a pH 7 and a pH 4 buffer at two bath temperatures, T1 = 5 °C and T2 = 45 °C.
 
-1. In pH 7 at T1, the DAC code is searched by successive approximation on the sign of 1024-cycle pH conversions, and the code and its two neighbours are compared on 4096-cycle conversions. The one that reads nearest N/2 is kept.
+1. In pH 7 at T1, the DAC code is searched by successive approximation on the sign of 1024-cycle pH conversions, and the code and its two neighbours are compared on 4096-cycle conversions. The one that reads nearest N/2 is kept. The search nulls the sensor's offset in the trim bath, A·T1·(7 − pH0) + Vos, only while it lies within the DAC's ±60 mV about Vb, less the followers' own offset.
 2. At the kept code, three insertions each take a 4096-cycle pH conversion and a 4096-cycle temperature conversion: pH 7 at T1, pH 7 at T2 and pH 4 at T2.
 3. The two bath temperatures fit T = a·μ_T + b.
 4. With ΔV_i = 4·μ'_i·μ_T,i·Vext, the insertions give ΔV_i = A·T_i·(pH_i − pH0) + Vos, a linear system in A, A·pH0 and Vos.

@@ -202,3 +202,8 @@ The plan was reviewed against the specification before any design work, and the 
      - document only
      - The datasheet takes its currents from the dac bench (at most 0.29 µA) and states the switch at about 165 Ω at the slow corner. The reading plan's argument uses b/T of about 4 %, which leaves the cancellation within 0.001 pH.
      - dac bench, model bench ph_err_t128 against ph_err_t4096.
+   * - R39
+     - "pH0 near 7" let a sensor's trim-bath offset exceed the DAC's ±60 mV, where the search ends at code 0 or 255.
+     - document only
+     - Sensor row: pH0 within 7 ± 0.1; Calibration step 1 states the range.
+     - The datasheet.
